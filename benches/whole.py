@@ -1,0 +1,139 @@
+"""Whole-converter transients."""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.measure import file_edges, period  # noqa: E402
+from bunvic.errors import BunvicError  # noqa: E402
+
+SELECTS = ("in", "12", "03")
+NOMINAL_KHZ_PER_V = 600.0
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or gave no usable waveform."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment() -> Corner:
+    """Read the corner that the sign-off tool sets for a command bench."""
+    try:
+        return Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+        )
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def expected_period(vin: float, code: int) -> float:
+    """Rough period from the nominal gain, used only to size a run."""
+    gain = (46.5 + code) / 62.0
+    return 1.0 / (NOMINAL_KHZ_PER_V * 1e3 * max(vin, 0.05) * gain)
+
+
+def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None) -> str:
+    """Type out one transient of the whole converter."""
+    if select not in SELECTS:
+        raise SimulationError(f"unknown select {select}")
+    if not 0 <= code <= 31:
+        raise SimulationError(f"code {code} out of range")
+    bits = [(code >> i) & 1 for i in range(5)]
+    levels = {name: (corner.vdd if select == name else 0.0) for name in SELECTS}
+    lines = [
+        f"* whole converter, code {code}, input {vin} V, select {select}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
+    ]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [
+        "",
+        "* supply and bench current",
+        "VDD vdd 0 {vdd}",
+        "IB 0 nb 10u",
+        "RB nb 0 20Meg",
+        "",
+        "* references and input through their source resistance",
+        "VR12 r12s 0 1.2",
+        "RR12 r12s vref12 100",
+        "VR03 r03s 0 0.3",
+        "RR03 r03s vref03 100",
+        f"VIN vins 0 {vin}",
+        "RIN vins vin 1k",
+        "",
+        "* static selects and trim, as the logic holds them",
+    ]
+    for name in SELECTS:
+        lines += [f"VSEL{name} sel{name}s 0 {levels[name]}", f"RSEL{name} sel{name}s sel_{name} 1k"]
+    for i, bit in enumerate(bits):
+        lines += [f"VT{i} t{i}s 0 {bit * corner.vdd}", f"RT{i} t{i}s t{i} 1k"]
+    lines += [
+        "",
+        "* output load",
+        "CFOUT fout 0 200f",
+        "",
+        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
+        "",
+        "* start on the charging ramp just above VL",
+        f".ic v(xdut.vcap)=0.32 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={corner.vdd}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(fout)",
+        f"tran 2n {tstop:.4g}",
+        f"wrdata {wave} v(fout)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text: str, folder: Path, name: str) -> Path:
+    """Run one deck in batch mode and check its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed on {deck}, see {log}")
+    for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if bad in result.stdout or bad in result.stderr:
+            raise SimulationError(f"ngspice reported '{bad}' in {log}")
+    return log
+
+
+def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10) -> float:
+    """Period of the whole converter at one code, from a transient of about ten periods."""
+    estimate = expected_period(vin, code)
+    tstop = (periods + 1.5) * estimate * 1.3
+    tag = f"{select}_{vin:g}_{code}" + ("" if temp is None else f"_{temp:g}C")
+    wave = corner.folder / f"{tag}.fout"
+    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp), corner.folder, tag)
+    try:
+        edges = file_edges(wave, corner.vdd / 2, "rising")
+        return period(edges, skip=1)
+    except BunvicError as problem:
+        raise SimulationError(f"{tag}: {problem}") from None

@@ -1,0 +1,37 @@
+* Voltage-to-current amplifier
+
+.subckt vfc_ota INP INN OUT NB PB NCAS PCAS VDD VSS
+
+* tail, 10 uA
+XTAIL TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input pair
+* PMOS input works down to 25 mV common mode, 20 um2 each for about 2.4 mV of offset
+XM1 FOLD1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 FOLD2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* fold sinks, 7.5 uA each
+XS1 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* NMOS cascodes, 2.5 uA each
+XC1 X1 NCAS FOLD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC2 STAGE1 NCAS FOLD2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wide-swing PMOS load
+XL1 LS1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2 LS2 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3 X1 PCAS LS1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL4 STAGE1 PCAS LS2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, 7.5 uA
+* three times the load device, so the stage balances with no systematic offset
+XP2 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Miller compensation
+* 2 pF and a 15 kohm zero resistor, above 1/gm of the second stage
+XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=1 l=45
+XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+.ends vfc_ota

@@ -1,0 +1,91 @@
+# Bunvic
+
+Bunvic is a self-calibrating voltage-to-frequency converter for on-die test in SKY130. It turns a node of 0.1 to 1.6 V into a square wave of 600 kHz/V on one pin, so a tester or an on-chip counter can read an analog voltage with a clock. After reset the converter trims its own gain at a 1.2 V bench reference to 720 kHz, stores its zero-scale count at 0.3 V, and raises DONE. It runs from 1.71 to 1.89 V over a junction temperature of -20 to 105 C.
+
+## Design
+
+A multiplexer selects the node under test or one of the two references, and a res_high_po divider scales it by 0.25. A folded-cascode amplifier with a Miller second stage and an NMOS follower forces that voltage across Rs, 20 kohm, so the follower carries up to 20 uA. A cascode mirror with a 5-bit trim copies the current at a ratio K of 0.75 to 1.25 to charge and discharge a MIM capacitor between 0.3 and 0.7 V. Two comparators and an RS latch turn the ramp into the output FOUT.
+
+```
+ VIN ───┐
+ VREF12 ┼─[mux]──[divider 0.25]──VA──[amplifier]──[follower]──Rs──VSS
+ VREF03 ┘   ▲                                         │ I = VA/Rs
+            │ select                           [trimmed mirror K] ◄── TRIM[4:0]
+            │                                         │ K·I up, K·I down
+            │                              [steering switches]──VCAP──[24.5 pF]
+ VREF12──[ladder]── 0.7 V, 0.3 V ──[comparator H]──[RS latch]── FOUT
+                                   [comparator L]──┘     │
+ CLK, RST_N ──────────────[calibration logic]◄───────────┘──► select, TRIM, DONE
+```
+
+The transfer is f = K·VIN/(4·2·C·0.4 V·Rs), 600 kHz/V at the selected code. Rs is res_high_po and res_generic_po in series. The kit gives both poly resistors a positive first-order temperature coefficient (res_high_po about +0.43e-3/K with its head, res_generic_po +0.89e-3/K), so no series proportion of the two cancels by itself. The first-order term of f is cancelled across the ratio of the divider, Rs and the ramp swing instead. The divider is res_high_po alone and has no coefficient. The ladder's outer segments are res_generic_pd around a res_high_po middle, which gives the swing about -0.5e-3/K, and Rs holds 10% of res_generic_po so that its coefficient matches the swing's.
+
+| Block | File | Contents |
+|---|---|---|
+| vfc_bias | circuits/vfc_bias.spice | mirrors of the 10 uA bench current, cascode biases |
+| vfc_mux | circuits/vfc_mux.spice | three low-threshold transmission gates |
+| vfc_divider | circuits/vfc_divider.spice | four res_high_po units, three over one |
+| vfc_ota | circuits/vfc_ota.spice | PMOS-input folded cascode, Miller second stage |
+| vfc_follower | circuits/vfc_follower.spice | NMOS follower into Rs |
+| vfc_rs | circuits/vfc_rs.spice | res_high_po and res_generic_po in series |
+| vfc_mirror | circuits/vfc_mirror.spice | high-swing cascode mirror, 62-unit input, two trimmed output banks |
+| vfc_ramp | circuits/vfc_ramp.spice | steering switches, discharge sink, 16 MIM units |
+| vfc_ladder | circuits/vfc_ladder.spice | 0.7 V and 0.3 V taps on VREF12 |
+| vfc_comp | circuits/vfc_comp.spice | PMOS pair, biased NMOS gain stage, inverter |
+| vfc_latch | circuits/vfc_latch.spice | NOR latch, switch drivers, FOUT buffer |
+| vfc_top | circuits/vfc_top.spice | the whole converter with estimated wire loads |
+| vfc_cal | logic/vfc_cal.sv | calibration logic in SystemVerilog |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| VIN | analog in | node under test, 0.1 to 1.6 V, loaded by 1.2 Mohm |
+| VREF12 | analog in | 1.2 V bench reference, calibration input and ladder |
+| VREF03 | analog in | 0.3 V bench reference, zero-scale input |
+| IBIAS | analog in | 10 uA bench current into the converter (net NB of vfc_top) |
+| CLK | digital in | 40 MHz bench clock |
+| RST_N | digital in | asynchronous reset, active low, calibration starts on release |
+| FOUT | digital out | square wave, 600 kHz/V after DONE |
+| DONE | digital out | calibration finished, the multiplexer then selects VIN |
+| ERROR | digital out | kept count outside 438 to 450, no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |
+| TRIM[4:0] | digital out | selected code |
+| OFFSET[11:0] | digital out | eight-period count at 0.3 V |
+
+## Calibration
+
+After reset the logic selects VREF12, sets code 16 and waits 5 us. Each step applies a code on a FOUT edge and counts CLK over the next eight periods. A higher code gives a higher frequency and a lower count. Five binary steps are followed by one step at the other code that brackets the target, and the logic keeps the nearer of the two by abs(9·count − 4000), which puts the target at exactly 720 kHz. It then selects VREF03, waits 5 us and stores the eight-period count as OFFSET. Last it selects VIN, waits 5 us so that the converter settles on the node under test, raises DONE and stops its own clock.
+
+## Results
+
+Every figure below comes from the schematic, with the kit's models and estimated wire loads, in the run named in its row. None comes from an extracted layout or from a model yet.
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of this machine kind: ngspice 45, Icarus Verilog, Verilator, the sky130A kit in $PDK_ROOT and the project's sign-off tool `signoff`. The project cannot be signed off without `signoff`, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+Set up and run the main job and the tests with two commands:
+
+```
+make setup
+make all cal CORNER=tt
+```
+
+`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic and the pytest cases (`make test`), and `make cal` runs the trim search on transistors at the corner that you name. The test command alone is `make test`.
+
+| Target | Does |
+|---|---|
+| sim | power and start-up benches of the whole converter at CORNER |
+| cal | the trim search on the whole converter at CORNER |
+| logic | the co-simulation libraries and the logic's Icarus benches |
+| test | the logic's Icarus benches and the pytest cases |
+| signoff | every check of signoff/bunvic.toml at every corner |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.71 V, -20 C) and ff_hot (ff devices, resistors and capacitors low, 1.89 V, 105 C).
+
+## What is not built yet
+
+The drawn core, the Verilog-A model, the mismatch run, the logic's bench around the model, the OpenROAD flow, the planted faults and the datasheet are not built yet. The make targets core, model and datasheet do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason.
