@@ -52,6 +52,7 @@ CLOWLOAD outl 0 10f
 .control
 set num_threads=1
 set failed = 0
+let worst_delay = 0
 compose rates values 0.05e6 0.58e6 0.77e6
 let half = supply/2
 save v(inp) v(vh) v(vl) v(outh) v(outl) i(vhighsupply) i(vlowsupply)
@@ -122,6 +123,9 @@ foreach temperature -20 27 105
       let delay_ns = 1e9*(out_time - cross_time)
       echo "high_threshold_{$slope}_$suffix = $&threshold"
       echo "high_delay_ns_{$slope}_$suffix = $&delay_ns"
+      if (index > 0) and (delay_ns > worst_delay)
+        let worst_delay = delay_ns
+      end
     end
 
     * Measure the low comparator on the falling ramp
@@ -138,6 +142,9 @@ foreach temperature -20 27 105
       let delay_ns = 1e9*(out_time - cross_time)
       echo "low_threshold_{$slope}_$suffix = $&threshold"
       echo "low_delay_ns_{$slope}_$suffix = $&delay_ns"
+      if (index > 0) and (delay_ns > worst_delay)
+        let worst_delay = delay_ns
+      end
     end
 
     let start = down_end
@@ -149,6 +156,9 @@ if $failed = 1
   echo "error: a measurement failed, see above"
   quit 1
 end
+
+* worst delay on the converter's own ramps
+echo "delay_ns = $&worst_delay"
 echo "progress: done"
 quit 0
 .endc

@@ -83,6 +83,8 @@ set num_threads=1
 set wr_vecnames
 save v(fout) v(t0) v(t1) v(t2) v(t3) v(t4)
 tran 5n {tstop:.6g}
+* Resample on the 5 ns output grid, because the logic's events repeat time points.
+linearize v(fout) v(t0) v(t1) v(t2) v(t3) v(t4)
 wrdata {folder}/step_{code}_{bit} v(fout) v(t0) v(t1) v(t2) v(t3) v(t4)
 .endc
 .end

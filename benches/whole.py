@@ -47,7 +47,7 @@ def corner_from_environment() -> Corner:
 
 def expected_period(vin: float, code: int) -> float:
     """Rough period from the nominal gain, used only to size a run."""
-    gain = (46.5 + code) / 62.0
+    gain = (44.75 + code) / 60.0
     return 1.0 / (NOMINAL_KHZ_PER_V * 1e3 * max(vin, 0.05) * gain)
 
 

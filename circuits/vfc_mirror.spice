@@ -3,18 +3,19 @@
 .subckt vfc_mirror MIN ICH ISK T0 T1 T2 T3 T4 PCASM VDD VSS
 
 * input side
-* The unit is W = 1 um, L = 4 um. The input holds 62 units, so one code step is 1/62.
-XMIN MS MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=62 l=4 ad=17.98 as=17.98 pd=124.6 ps=124.6
-XCIN MIN PCASM MS VDD sky130_fd_pr__pfet_01v8_lvt w=62 l=1 ad=17.98 as=17.98 pd=124.6 ps=124.6
+* The unit is W = 1 um, L = 4 um. The input holds 60 units, so one code step is 1/60.
+XMIN MS MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XCIN MIN PCASM MS VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * decouple the cascode bias
 * 1 pF holds PCASM while a leg's cascode gate switches
 XCPC PCASM VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * bank A, base leg
-* 46.5 units, so K runs from 0.75 at code 0 to 1.25 at code 31
-XMAB SAB MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.5 l=4 ad=13.48 as=13.48 pd=93.58 ps=93.58
-XCAB ICH PCASM SAB VDD sky130_fd_pr__pfet_01v8_lvt w=46.5 l=1 ad=13.48 as=13.48 pd=93.58 ps=93.58
+* 44.75 units, so K runs from 0.746 at code 0 to 1.2625 at code 31, which
+* reaches 1% past 1.25 because the kit's corners spread the untrimmed frequency 1.66 to 1
+XMAB SAB MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44.75 l=4 ad=12.98 as=12.98 pd=90.08 ps=90.08
+XCAB ICH PCASM SAB VDD sky130_fd_pr__pfet_01v8_lvt w=44.75 l=1 ad=12.98 as=12.98 pd=90.08 ps=90.08
 
 * bank A, trim legs
 XMA0 SA0 MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,9 +30,10 @@ XMA4 SA4 MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.
 XCA4 ICH PC4 SA4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bank B, base leg
-* 46.5 units, so K runs from 0.75 at code 0 to 1.25 at code 31
-XMBB SBB MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.5 l=4 ad=13.48 as=13.48 pd=93.58 ps=93.58
-XCBB ISK PCASM SBB VDD sky130_fd_pr__pfet_01v8_lvt w=46.5 l=1 ad=13.48 as=13.48 pd=93.58 ps=93.58
+* 44.75 units, so K runs from 0.746 at code 0 to 1.2625 at code 31, which
+* reaches 1% past 1.25 because the kit's corners spread the untrimmed frequency 1.66 to 1
+XMBB SBB MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44.75 l=4 ad=12.98 as=12.98 pd=90.08 ps=90.08
+XCBB ISK PCASM SBB VDD sky130_fd_pr__pfet_01v8_lvt w=44.75 l=1 ad=12.98 as=12.98 pd=90.08 ps=90.08
 
 * bank B, trim legs
 XMB0 SB0 MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

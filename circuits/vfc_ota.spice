@@ -30,8 +30,9 @@ XP2 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12
 XN2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Miller compensation
-* 2 pF and a 15 kohm zero resistor, above 1/gm of the second stage
-XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=1 l=45
+* 2 pF and a 26 kohm zero resistor, which puts the zero into the left half-plane
+* ahead of the follower pole at 20 uA and 105 C
+XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=1 l=80
 XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 .ends vfc_ota

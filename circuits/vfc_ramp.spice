@@ -26,22 +26,22 @@ XNDP DUMPP DUMPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 
 * timing capacitor
 * 16 units of cap_mim_m3_1, about 1.5 pF each, for a common-centroid array
-* 24.5 pF in all centres the untrimmed spread of the kit's corners on K = 0.968, loop delay included
-XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
-XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.44 l=27.44
+* 24.9 pF in all centres the untrimmed spread of the kit's corners on K = 0.968, loop delay included
+XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
 
 .ends vfc_ramp

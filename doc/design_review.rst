@@ -15,7 +15,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
    * - R1
      - The trim barely reaches the kit's corners. Centred on K = 1, ss_cold needs K = 1.29 and ends at 699 kHz.
      - high
-     - The timing capacitor is 24.5 pF, which centres the untrimmed spread, loop delay included, on K = 0.968. The ladder's outer segments are res_generic_pd 5 um wide.
+     - The timing capacitor is 24.9 pF, which centres the untrimmed spread, loop delay included, on K = 0.968. The ladder's outer segments are res_generic_pd 5 um wide.
      - trim bench at every corner prints the code and err_untrimmed_pct
    * - R2
      - Comparator L's first stage tops out below a plain inverter's trip at ff_hot, so the oscillator stops.

@@ -12,7 +12,7 @@ A multiplexer selects the node under test or one of the two references, and a re
  VREF03 ┘   ▲                                         │ I = VA/Rs
             │ select                           [trimmed mirror K] ◄── TRIM[4:0]
             │                                         │ K·I up, K·I down
-            │                              [steering switches]──VCAP──[24.5 pF]
+            │                              [steering switches]──VCAP──[24.9 pF]
  VREF12──[ladder]── 0.7 V, 0.3 V ──[comparator H]──[RS latch]── FOUT
                                    [comparator L]──┘     │
  CLK, RST_N ──────────────[calibration logic]◄───────────┘──► select, TRIM, DONE

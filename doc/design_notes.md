@@ -13,3 +13,19 @@ The first bias generator used diodes of W/L = 1/8 for the cascode gates. NCAS sa
 ## Search neighbour step re-measured a code
 
 A five-step binary search always measures both codes that bracket the target, except when the result is code 0. The neighbour step therefore re-measures the bracketing code that step five did not, and the logic and the benches keep the step-five code unless the sixth measurement is strictly nearer the target. The Python rule first kept the earliest of several equal counts, which could pick another code than the logic on a tie. Both now follow the logic.
+
+## Comparator L slow at ff_hot
+
+With the input pair's body at its tail, the tail sat only about 0.17 V above the mirror load's trip voltage at the 0.3 V tap at ff_hot. The pair dropped toward triode, the first stage's gain collapsed, and comparator L took 10 to 35 ns. The pair's body now goes to VDD, which lifts the tail about 0.2 V at the 0.3 V tap and costs 0.05 V of headroom at the 0.7 V tap. The mirror load is a short low-threshold device. The worst delay on the converter's ramps is now 7.3 ns (comparator bench, schematic, every corner and temperature).
+
+## res_generic_pd does not simulate at the ladder's size
+
+The kit gives res_generic_pd's n-well diodes a series resistance of 0.9 nohm over the area in um2, a few picohm at the ladder's 5 um by 1 mm segments. The conductance of about 1e12 S corrupts the solution in rounding, so a 50/50 divider of two such devices came out 24 mV off, and a longer one found no operating point. The outer ladder segments are simulated with the kit's rpdiff model card, the resistor inside res_generic_pd, with the same sheet resistance, width shift, temperature coefficients and corners. They are drawn as res_generic_pd in an n-well tied to VDD. The model then leaves out under 1 nA of diode leakage at 105 C and about 0.7 pF of well capacitance to VDD on VH.
+
+## Trim could not reach ff_hot
+
+The first whole-circuit run at every corner gave 590 kHz at code 16 at ss_cold and 977 kHz at ff_hot, a spread of 1.66 to 1 against the trim's 1.667 to 1. With the spread centred a little low, ff_hot needed K = 0.743 and ended at code 0 on 733.9 kHz, above the 730.8 kHz limit. The mirror input now holds 60 units and the base leg 44.75, so K runs from 0.746 to 1.2625, which uses the 1% extension that the plan allows at the top end. The timing capacitor went from 24.5 to 24.9 pF to centre the needed K values on 0.97.
+
+## Phase margin at ff_hot and full scale
+
+The loop read 47 degrees at ff_hot with 1.6 V input, where the follower's transconductance is highest and the crossover moved to 4.5 MHz. A zero resistor of 15 kohm left the Miller zero too far out. At 26 kohm the zero moves ahead of the follower pole, and the loop reads 74 degrees there and at least 74 degrees at every corner and input.
