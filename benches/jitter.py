@@ -14,6 +14,8 @@ FREQUENCY = 720e3
 PERIOD = 1.0 / FREQUENCY
 SWING = 0.4
 SLOPE = 2.0 * SWING * FREQUENCY
+
+# Integrate from a decade below the output frequency, because slower noise moves the frequency rather than one period.
 LOW_EDGE = FREQUENCY / 10.0
 HIGH_EDGE = 10e9
 

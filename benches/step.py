@@ -13,6 +13,8 @@ from bunvic.errors import BunvicError
 # preset code, bit under trial
 PRESETS = ((31, 0), (1, 0))
 SETTLE = 5e-6
+
+# Release reset in the clock's low half, because d_cosim applies a release and an edge on one time point together.
 RESET_RELEASE = 118.75e-9
 
 

@@ -4,44 +4,44 @@
 
 * discharge sink
 * One long device, Vdsat near 0.1 V at 25 uA, because VCAP leaves it only 0.3 V at the bottom.
-XNSR ISK ISK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNSK SINK ISK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNSR ISK ISK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode of the sink mirror, takes bank B's K I
+XNSK SINK ISK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 with XNSR
 
 * discharge steering
 * under 15 mV drop at 25 uA
-XSDC VCAP DIS SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSDD DUMPN DIS_B SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSDC VCAP DIS SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while discharging
+XSDD DUMPN DIS_B SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while charging
 
 * sink dump
 * A diode from VDD keeps the sink saturated while it is steered away.
-XPDN DUMPN DUMPN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPDN DUMPN DUMPN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the sink's dump near 1.1 V
 
 * charge steering
-XSCC VCAP CHG_B ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSCD DUMPP CHG ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSCC VCAP CHG_B ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while charging, under 20 mV drop at 25 uA
+XSCD DUMPP CHG ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while discharging
 
 * source dump
 * A diode near mid-ramp keeps the source's cascode saturated while it is steered away.
-XNDP DUMPP DUMPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNDP DUMPP DUMPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the source's dump near 0.6 V
 
 * timing capacitor
 * 16 units of cap_mim_m3_1, about 1.5 pF each, for a common-centroid array
 * 24.9 pF in all centres the untrimmed spread of the kit's corners on K = 0.968, loop delay included
-XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
-XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65
+XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
 
 .ends vfc_ramp

@@ -18,7 +18,7 @@ A multiplexer selects the node under test or one of the two references, and a re
  CLK, RST_N ──────────────[calibration logic]◄───────────┘──► select, TRIM, DONE
 ```
 
-The transfer is f = K·VIN/(4·2·C·0.4 V·Rs), 600 kHz/V at the selected code. Rs is res_high_po and res_generic_po in series. The kit gives both poly resistors a positive first-order temperature coefficient (res_high_po about +0.43e-3/K with its head, res_generic_po +0.89e-3/K), so no series proportion of the two cancels by itself. The first-order term of f is cancelled across the ratio of the divider, Rs and the ramp swing instead. The divider is res_high_po alone and has no coefficient. The ladder's outer segments are res_generic_pd around a res_high_po middle, which gives the swing about -0.5e-3/K, and Rs holds 10% of res_generic_po so that its coefficient matches the swing's.
+The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. The calibration sets K so that f is 720 kHz at 1.2 V, which is 600 kHz/V. Rs is res_high_po and res_generic_po in series. The kit gives both poly resistors a positive first-order temperature coefficient (res_high_po about +0.43e-3/K with its head, res_generic_po +0.89e-3/K), so no series proportion of the two cancels by itself. The first-order term of f is cancelled across the ratio of the divider, Rs and the ramp swing instead. The divider is res_high_po alone and has no coefficient. The ladder's outer segments are res_generic_pd around a res_high_po middle, which gives the swing about -0.5e-3/K, and Rs holds 10% of res_generic_po so that its coefficient matches the swing's.
 
 | Block | File | Contents |
 |---|---|---|
@@ -61,7 +61,25 @@ After reset the logic selects VREF12, sets code 16 and waits 5 us. Each step app
 
 Every figure below comes from the schematic, with the kit's models and estimated wire loads, in the run named in its row. None comes from an extracted layout or from a model yet.
 
-RESULTS_TABLE
+The figures come from the `signoff run signoff/bunvic.toml` that .ci/run makes on a clean clone of this revision, with every bench at each corner. The selected code is 14 at tt, 30 at ss_cold and 0 at ff_hot.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Frequency at 1.2 V, searched code | 709.2 to 730.8 kHz | 722.39 | 718.33 | 719.45 | trim |
+| Error before trim, code 16 (stretch) | -19 to 34% | 2.91 | -18.88 | 34.20 | trim |
+| Linearity, nine points at the searched code | at most 1.5% of span | 0.405 | 0.457 | 0.327 | linearity |
+| Gain at the searched code | | 595.8 kHz/V | 592.1 kHz/V | 590.4 kHz/V | linearity |
+| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 90.5 | 101.0 | 74.4 | loop |
+| Loop crossover, 1.6 V input | | 4.2 MHz | 4.9 MHz | 3.9 MHz | loop |
+| Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.062 | 0.052 | 0.083 | jitter |
+| Wrong decisions in one search step | 0 | 0 | 0 | 0 | step |
+| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | -0.10, -0.62 | -0.04, -0.72 | -0.23, 0.10 | drift |
+| First output edge after the supply ramp | at most 20 us | 1.07 | 1.39 | 0.91 | startup |
+| Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 6.77 | 7.33 | 6.56 | comparator |
+| Supply power at 1.6 V input, code 16 | at most 350 uW | 297.3 | | | power |
+| Unknown logic outputs after reset | 0 | 0 | | | logic |
+
+The supply power counts the 10 uA bench current at VDD and leaves out the logic, whose clock is stopped after DONE. Its share needs the OpenROAD flow, which is not built yet. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. It integrates each comparator's input-referred noise and the mirror's current noise from 72 kHz up, as the bench's source says.
 
 ## Using it
 

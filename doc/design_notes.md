@@ -29,3 +29,25 @@ The first whole-circuit run at every corner gave 590 kHz at code 16 at ss_cold a
 ## Phase margin at ff_hot and full scale
 
 The loop read 47 degrees at ff_hot with 1.6 V input, where the follower's transconductance is highest and the crossover moved to 4.5 MHz. A zero resistor of 15 kohm left the Miller zero too far out. At 26 kohm the zero moves ahead of the follower pole, and the loop reads 74 degrees there and at least 74 degrees at every corner and input.
+
+## Trim reach margin
+
+With the spread centred, the calibrated part needs K = 0.755 at ff_hot and 1.248 at ss_cold, about half a code inside each end of the trim (trim bench, schematic). That leaves about 1% for mismatch, supply and temperature at the corners, so the mismatch run must show whether the search still lands within the row. At tt the search needs K = 0.984 (code 14), because tt does not lie at the geometric middle of the two corners.
+
+## Bench run times
+
+Each bench's wall time at tt in one `signoff run` of .ci/run on a clean clone, on eight cores,, from the time stamps of its run folder. Every simulation runs on one thread, so these are close to CPU times.
+
+| Bench | Seconds at tt |
+|---|---|
+| trim | 176 |
+| linearity | 340 |
+| drift | 186 |
+| step | 273 |
+| comparator | 63 |
+| startup | 44 |
+| power | 17 |
+| jitter | 4 |
+| loop, each input | 2 |
+
+The three corners take about 55 CPU minutes in all. The whole sign-off took 8 minutes on eight cores, so a run on two cores takes about half an hour beyond the builds, which is at the plan's limit. Linearity and step dominate. Once the model exists, the search runs on it and the transistors simulate only the chosen code and its neighbours.
