@@ -28,36 +28,43 @@ XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 t0 t1 t2 t3 t4 fout vdd 0 vfc_top
 CFOUT fout 0 200f
 
 * initial state
-* A small imbalance on the latch picks its state as the supply rises.
-.param vcap_start=0.5 q_start=0.3 qb_start=0
-.ic v(xdut.vcap)={vcap_start} v(xdut.xlat.q)={q_start} v(xdut.xlat.qb)={qb_start}
+* Hold the latch in the chosen state with 5 uA while the supply rises, because an
+* initial imbalance alone is lost as the supply ramps from zero.
+.param vcap_start=0.5 q_push=0 qb_push=0
+.ic v(xdut.vcap)={vcap_start}
+IPUSHQ 0 xdut.xlat.q pwl(0 {q_push} 2u {q_push} 2.1u 0)
+IPUSHQB 0 xdut.xlat.qb pwl(0 {qb_push} 2u {qb_push} 2.1u 0)
 
 .control
 set num_threads=1
-save v(fout) v(vdd) v(xdut.vcap)
+save v(fout) v(vdd) v(xdut.vcap) v(xdut.xlat.q)
 let worst = 0
 let first = 0
 let case = 0
 compose vcap_values values 0.5 0.5 0.9 0.1
-compose q_values values 0.3 0 0 0.3
-compose qb_values values 0 0.3 0.3 0
+compose q_pushes values 5u 0 0 5u
+compose qb_pushes values 0 5u 5u 0
 while case < 4
   let vcap_now = vcap_values[case]
-  let q_now = q_values[case]
-  let qb_now = qb_values[case]
+  let q_now = q_pushes[case]
+  let qb_now = qb_pushes[case]
   alterparam vcap_start = $&vcap_now
-  alterparam q_start = $&q_now
-  alterparam qb_start = $&qb_now
+  alterparam q_push = $&q_now
+  alterparam qb_push = $&qb_now
   reset
   tran 5n 20u uic
   let target = 0.9*v(vdd)[length(v(vdd))-1]
-  let half = target/1.8
+  let half = v(vdd)[length(v(vdd))-1]/2
   let ready = 1
   let edge = 1e3
   meas tran ready when v(vdd)=$&target rise=1
   meas tran edge when v(fout)=$&half rise=1 from=ready
   let first = (edge - ready)*1e6
-  echo "case $&case: vcap $&vcap_now, first edge $&first us"
+  let q_mid = -1
+  meas tran q_mid find v(xdut.xlat.q) at=1u
+  let q_ready = -1
+  meas tran q_ready find v(xdut.xlat.q) at=$&ready
+  echo "case $&case: vcap $&vcap_now, latch Q $&q_mid V at 1 us and $&q_ready V at supply ready, first edge $&first us"
   if first > worst
     let worst = first
   end

@@ -74,12 +74,12 @@ The figures come from the `signoff run signoff/bunvic.toml` that .ci/run makes o
 | Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.062 | 0.052 | 0.083 | jitter |
 | Wrong decisions in one search step | 0 | 0 | 0 | 0 | step |
 | Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | -0.10, -0.62 | -0.04, -0.72 | -0.23, 0.10 | drift |
-| First output edge after the supply ramp | at most 20 us | 1.07 | 1.39 | 0.91 | startup |
+| First output edge after the supply ramp, either latch state | at most 20 us | 1.08 | 1.39 | 0.92 | startup |
 | Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 6.77 | 7.33 | 6.56 | comparator |
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 297.3 | | | power |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The supply power counts the 10 uA bench current at VDD and leaves out the logic, whose clock is stopped after DONE. Its share needs the OpenROAD flow, which is not built yet. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. It integrates each comparator's input-referred noise and the mirror's current noise from 72 kHz up, as the bench's source says.
+The start-up figures come from `signoff sim signoff/bunvic.toml startup` at each corner after the bench was mended (see doc/design_notes.md). The supply power counts the 10 uA bench current at VDD and leaves out the logic, whose clock is stopped after DONE. Its share needs the OpenROAD flow, which is not built yet. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. It integrates each comparator's input-referred noise and the mirror's current noise from 72 kHz up, as the bench's source says.
 
 ## Using it
 

@@ -30,6 +30,10 @@ The first whole-circuit run at every corner gave 590 kHz at code 16 at ss_cold a
 
 The loop read 47 degrees at ff_hot with 1.6 V input, where the follower's transconductance is highest and the crossover moved to 4.5 MHz. A zero resistor of 15 kohm left the Miller zero too far out. At 26 kohm the zero moves ahead of the follower pole, and the loop reads 74 degrees there and at least 74 degrees at every corner and input.
 
+## Start-up bench held only one latch state
+
+The first start-up bench gave the latch a 0.3 V imbalance in its initial condition to choose its state. Both latch cases then gave the same first edge to 0.5 ns, and Q read 1.62 V at supply ready in both, because the imbalance is lost while the supply ramps from zero. The bench now holds Q or QB up with 5 uA until the supply is up, and prints Q at 1 us and at supply ready. Both states now occur at every corner, and the worst first edge is 1.39 us at ss_cold (startup bench, schematic).
+
 ## Trim reach margin
 
 With the spread centred, the calibrated part needs K = 0.755 at ff_hot and 1.248 at ss_cold, about half a code inside each end of the trim (trim bench, schematic). That leaves about 1% for mismatch, supply and temperature at the corners, so the mismatch run must show whether the search still lands within the row. At tt the search needs K = 0.984 (code 14), because tt does not lie at the geometric middle of the two corners.
