@@ -51,8 +51,8 @@ def expected_period(vin: float, code: int) -> float:
     return 1.0 / (NOMINAL_KHZ_PER_V * 1e3 * max(vin, 0.05) * gain)
 
 
-def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None) -> str:
-    """Type out one transient of the whole converter."""
+def source_lines(corner: Corner, code: int, vin: float, select: str) -> list[str]:
+    """Supply, bench current, references, input, selects and trim, as the logic holds them."""
     if select not in SELECTS:
         raise SimulationError(f"unknown select {select}")
     if not 0 <= code <= 31:
@@ -60,15 +60,6 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
     bits = [(code >> i) & 1 for i in range(5)]
     levels = {name: (corner.vdd if select == name else 0.0) for name in SELECTS}
     lines = [
-        f"* whole converter, code {code}, input {vin} V, select {select}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
-    ]
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    lines += [
-        "",
         "* supply and bench current",
         "VDD vdd 0 {vdd}",
         "IB 0 nb 10u",
@@ -88,6 +79,20 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
         lines += [f"VSEL{name} sel{name}s 0 {levels[name]}", f"RSEL{name} sel{name}s sel_{name} 1k"]
     for i, bit in enumerate(bits):
         lines += [f"VT{i} t{i}s 0 {bit * corner.vdd}", f"RT{i} t{i}s t{i} 1k"]
+    return lines
+
+
+def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None) -> str:
+    """Type out one transient of the whole converter."""
+    lines = [
+        f"* whole converter, code {code}, input {vin} V, select {select}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
+    ]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [""] + source_lines(corner, code, vin, select)
     lines += [
         "",
         "* output load",
