@@ -79,10 +79,7 @@ VT3 t3 0 0
 VT4 t4 0 {vdd}
 XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
 XDIV muxout va 0 vfc_divider
-XOTA va vs gate nb pb ncas pcas vdd 0 vfc_ota
-XFOL gate min vs 0 vfc_follower
-XRS vs 0 vfc_rs
-XMIR min ich isk t0 t1 t2 t3 t4 pcasm vdd 0 vfc_mirror
+XCORE va vs vs ich isk t0 t1 t2 t3 t4 nb pb ncas pcas vdd 0 vfc_vic_core
 
 * one path into the held ramp node, the other to its dump
 XRAMP ich isk vcap chg chg_b dis dis_b vdd 0 vfc_ramp
@@ -128,7 +125,8 @@ def deck(corner, body: str) -> str:
 
     # Use the sparse solver, because KLU breaks .noise
     text = body.format(vdd="{vdd}", half=corner.vdd / 2, folder=corner.folder)
-    return f"* jitter\n.include {corner.header}\n.include {corner.netlist}\n.options sparse\n{text}"
+    core = ROOT / "circuits" / "vfc_vic_core.spice"
+    return f"* jitter\n.include {corner.header}\n.include {corner.netlist}\n.include {core}\n.options sparse\n{text}"
 
 
 def log_value(log: Path, name: str) -> float:

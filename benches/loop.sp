@@ -1,5 +1,7 @@
 * Voltage-to-current loop stability
 
+.include $ROOT/circuits/vfc_vic_core.spice
+
 * supply, bench current and references
 VDD vdd 0 {vdd}
 IB 0 nb 10u
@@ -25,15 +27,10 @@ VT4 t4 0 {vdd}
 XBIAS nb pb ncas pcas pcasm vdd 0 vfc_bias
 XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
 XDIV muxout va 0 vfc_divider
-XOTA va x gate nb pb ncas pcas vdd 0 vfc_ota
-XFOL gate min vs 0 vfc_follower
-XRS vs 0 vfc_rs
-XMIR min ich isk t0 t1 t2 t3 t4 pcasm vdd 0 vfc_mirror
+XCORE va x vs ich isk t0 t1 t2 t3 t4 nb pb ncas pcas vdd 0 vfc_vic_core
 CWMUX muxout 0 20f
 CWVA va 0 15f
 CWVS vs 0 30f
-CWGATE gate 0 15f
-CWMIN min 0 40f
 
 * ramp load, both paths steered to their dumps
 XRAMP ich isk vcap chg chg_b dis dis_b vdd 0 vfc_ramp

@@ -1,5 +1,6 @@
 * Supply power at full-scale input
 
+.include $ROOT/circuits/vfc_vic_core.spice
 .include $ROOT/circuits/vfc_top.spice
 
 * supply, bench current and references

@@ -1,5 +1,6 @@
 * Start-up from either latch state
 
+.include $ROOT/circuits/vfc_vic_core.spice
 .include $ROOT/circuits/vfc_top.spice
 
 * supply ramp, bench current and references
@@ -10,12 +11,15 @@ VR12 r12s 0 1.2
 RR12 r12s vref12 100
 VR03 r03s 0 0.3
 RR03 r03s vref03 100
-VIN vins 0 0.1
+.param use_input=0
+VIN vins 0 pwl(0 0 2u 0 3u 0.1)
 RIN vins vin 1k
 
-* logic reset state, 1.2 V selected, code 16
-RSIN sel_in 0 1k
-RS12 vdd sel_12 1k
+* logic reset state, 1.2 V selected, code 16, or the input selected for the zero-current case
+ESIN sel_in_drive 0 vdd 0 {use_input}
+RSIN sel_in_drive sel_in 1k
+ES12 sel_12_drive 0 vdd 0 {1-use_input}
+RS12 sel_12_drive sel_12 1k
 RS03 sel_03 0 1k
 RT0 t0 0 1k
 RT1 t1 0 1k
@@ -41,16 +45,21 @@ save v(fout) v(vdd) v(xdut.vcap) v(xdut.xlat.q)
 let worst = 0
 let first = 0
 let case = 0
-compose vcap_values values 0.5 0.5 0.9 0.1
-compose q_pushes values 5u 0 0 5u
-compose qb_pushes values 0 5u 5u 0
-while case < 4
+
+* Run the last case on the input, which rises from 0 to 0.1 V after the supply, so the mirror starts from zero current
+compose vcap_values values 0.5 0.5 0.9 0.1 0.5
+compose q_pushes values 5u 0 0 5u 5u
+compose qb_pushes values 0 5u 5u 0 0
+compose input_uses values 0 0 0 0 1
+while case < 5
   let vcap_now = vcap_values[case]
   let q_now = q_pushes[case]
   let qb_now = qb_pushes[case]
+  let input_now = input_uses[case]
   alterparam vcap_start = $&vcap_now
   alterparam q_push = $&q_now
   alterparam qb_push = $&qb_now
+  alterparam use_input = $&input_now
   reset
   tran 5n 20u uic
   let target = 0.9*v(vdd)[length(v(vdd))-1]
@@ -64,7 +73,7 @@ while case < 4
   meas tran q_mid find v(xdut.xlat.q) at=1u
   let q_ready = -1
   meas tran q_ready find v(xdut.xlat.q) at=$&ready
-  echo "case $&case: vcap $&vcap_now, latch Q $&q_mid V at 1 us and $&q_ready V at supply ready, first edge $&first us"
+  echo "case $&case: input selected $&input_now, vcap $&vcap_now, latch Q $&q_mid V at 1 us and $&q_ready V at supply ready, first edge $&first us"
   if first > worst
     let worst = first
   end

@@ -35,6 +35,7 @@ def deck_text(corner, code: int, bit: int, tstop: float, folder) -> str:
     return f"""* one search step from code {code}, bit {bit} under trial
 .include {corner.header}
 .include {corner.netlist}
+.include {ROOT / 'circuits' / 'vfc_vic_core.spice'}
 .include {ROOT / 'circuits' / 'vfc_top.spice'}
 
 * supply, bench current and references

@@ -47,7 +47,7 @@ def corner_from_environment() -> Corner:
 
 def expected_period(vin: float, code: int) -> float:
     """Rough period from the nominal gain, used only to size a run."""
-    gain = (44.75 + code) / 60.0
+    gain = (45 + code) / 60.0
     return 1.0 / (NOMINAL_KHZ_PER_V * 1e3 * max(vin, 0.05) * gain)
 
 
@@ -63,6 +63,7 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
         f"* whole converter, code {code}, input {vin} V, select {select}",
         f".include {corner.header}",
         f".include {corner.netlist}",
+        f".include {ROOT / 'circuits' / 'vfc_vic_core.spice'}",
         f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
     ]
     if temp is not None:

@@ -3,12 +3,13 @@
 .subckt vfc_ramp ICH ISK VCAP CHG CHG_B DIS DIS_B VDD VSS
 
 * discharge sink
-* One long device, Vdsat near 0.1 V at 25 uA, because VCAP leaves it only 0.3 V at the bottom.
+* Keep the sink one long device without a cascode, because at ss_cold VCAP leaves it only
+* 0.3 V at the bottom of the ramp, less the switch. Its current rises a few percent from
+* VCAP = 0.3 to 0.7 V, which moves the gain at first order only.
 XNSR ISK ISK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode of the sink mirror, takes bank B's K I
 XNSK SINK ISK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 with XNSR
 
 * discharge steering
-* under 15 mV drop at 25 uA
 XSDC VCAP DIS SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while discharging
 XSDD DUMPN DIS_B SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while charging
 
@@ -17,7 +18,10 @@ XSDD DUMPN DIS_B SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XPDN DUMPN DUMPN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the sink's dump near 1.1 V
 
 * charge steering
-XSCC VCAP CHG_B ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while charging, under 20 mV drop at 25 uA
+* The switches work as followers, not as closed switches. With its gate at 0 V the on
+* switch holds ICH one Vsg above ground, about 0.5 to 0.9 V, whatever VCAP is, so ICH
+* steps by hundreds of mV at each edge and injects charge into VCAP.
+XSCC VCAP CHG_B ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while charging
 XSCD DUMPP CHG ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while discharging
 
 * source dump

@@ -9,13 +9,10 @@ XBIAS NB PB NCAS PCAS PCASM VDD VSS vfc_bias
 XMUX VIN VREF12 VREF03 SEL_IN SEL_12 SEL_03 MUXOUT VDD VSS vfc_mux
 XDIV MUXOUT VA VSS vfc_divider
 
-* voltage-to-current converter
-XOTA VA VS GATE NB PB NCAS PCAS VDD VSS vfc_ota
-XFOL GATE MIN VS VSS vfc_follower
-XRS VS VSS vfc_rs
+* voltage-to-current core, its feedback input joined to Rs here
+XCORE VA VS VS ICH ISK T0 T1 T2 T3 T4 NB PB NCAS PCAS VDD VSS vfc_vic_core
 
-* trimmed mirror and ramp
-XMIR MIN ICH ISK T0 T1 T2 T3 T4 PCASM VDD VSS vfc_mirror
+* ramp
 XRAMP ICH ISK VCAP CHG CHG_B DIS DIS_B VDD VSS vfc_ramp
 
 * thresholds and comparators
@@ -29,8 +26,6 @@ XLAT ABOVE_H ABOVE_L CHG CHG_B DIS DIS_B FOUT VDD VSS vfc_latch
 CWMUX MUXOUT VSS 20f
 CWVA VA VSS 15f
 CWVS VS VSS 30f
-CWGATE GATE VSS 15f
-CWMIN MIN VSS 40f
 CWICH ICH VSS 30f
 CWISK ISK VSS 30f
 CWCAP VCAP VSS 60f

@@ -1,0 +1,18 @@
+* Voltage-to-current core
+
+.subckt vfc_vic_core VA FB VS ICH ISK T0 T1 T2 T3 T4 NB PB NCAS PCAS VDD VSS
+
+* amplifier, follower and Rs
+XOTA VA FB GATE NB PB NCAS PCAS VDD VSS vfc_ota
+XFOL GATE MIN VS VSS vfc_follower
+XRS VS VSS vfc_rs
+
+* trimmed mirror
+XMIR MIN ICH ISK T0 T1 T2 T3 T4 VDD VSS vfc_mirror
+
+* estimated wire loads
+* Remove these two once the drawn core's extraction replaces the schematic.
+CWGATE GATE VSS 15f
+CWMIN MIN VSS 40f
+
+.ends vfc_vic_core

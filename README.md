@@ -28,7 +28,8 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | vfc_ota | circuits/vfc_ota.spice | PMOS-input folded cascode, Miller second stage |
 | vfc_follower | circuits/vfc_follower.spice | NMOS follower into Rs |
 | vfc_rs | circuits/vfc_rs.spice | res_high_po and res_generic_po in series |
-| vfc_mirror | circuits/vfc_mirror.spice | high-swing cascode mirror, 62-unit input, two trimmed output banks |
+| vfc_mirror | circuits/vfc_mirror.spice | 60 input units, a level shift made from the signal current, two banks of 45 base and 31 trim units, typed out by circuits/make_mirror.py |
+| vfc_vic_core | circuits/vfc_vic_core.spice | amplifier, follower, Rs and mirror, the drawn core |
 | vfc_ramp | circuits/vfc_ramp.spice | steering switches, discharge sink, 16 MIM units |
 | vfc_ladder | circuits/vfc_ladder.spice | 0.7 V and 0.3 V taps on VREF12 |
 | vfc_comp | circuits/vfc_comp.spice | PMOS pair, biased NMOS gain stage, inverter |

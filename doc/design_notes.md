@@ -55,3 +55,33 @@ Each bench's wall time at tt in one `signoff run` of .ci/run on a clean clone, o
 | loop, each input | 2 |
 
 The three corners take about 55 CPU minutes in all. The whole sign-off took 8 minutes on eight cores, so a run on two cores takes about half an hour beyond the builds, which is at the plan's limit. Linearity and step dominate. Once the model exists, the search runs on it and the transistors simulate only the chosen code and its neighbours.
+
+## Mirror gate held by a level shift
+
+A high-swing mirror whose gate sits on its input node cannot keep both the unit and its cascode saturated at ff_hot and 1.25 uA. The unit of W/L = 4/20 needs 0.258 V of Vsg there, against 0.096 V of Vdsat for itself and about 0.055 V for its cascode. The mirror gate G now sits about 0.15 V above the input node MIN. A follower from MIN (XPF) and a diode into G (XPD) share one node, and both carry copies of the signal current from the same unit device. Every cascode has W/L = 12 for each unit it carries and its gate on G, so the units' drains sit Vsg(unit) - Vsg(cascode) below VDD in the input and in every leg alike.
+
+The least margin |Vds| - |Vdsat| of the mirror devices, from static operating points at 0.1, 0.85 and 1.6 V input, codes 0, 16 and 31, VCAP at 0.3 and 0.7 V in both ramp states (scratch deck on the schematic with the whole front end and ramp), is given below.
+
+| Corner | Least margin | Device |
+|---|---|---|
+| tt | 64 mV | XUA0_01, unit of trim leg 0, 1.6 V input |
+| ss_cold | 62 mV | XUA0_01, 1.6 V input |
+| ff_hot | 8 mV | XPD, the shift's diode, 0.1 V input |
+
+XPD is diode-connected and runs at about 60 mV of Vsg at ff_hot and 0.1 V input, below its Vdsat plus 50 mV. A denser XPD raises its Vsg but lifts the shift node, which then starves the copy units that feed it at 1.6 V input (29 mV at ff_hot with XPD at W/L = 0.8). This row is still open.
+
+## Off trim legs blocked below their cascodes
+
+The first mirror switched each trim leg's cascode gate to VDD, and the off low-threshold cascodes leaked 84 nA at ff_hot. Each trim leg now has an nfet_01v8_lvt switch between its cascode and the bank's output, 1 um wide for each unit. An off switch has its gate at 0 V and its source on ICH or ISK, so its Vgs is about -0.5 V. At tt and 0.1 V input, code 0, the off legs leak under 1e-17 A against 0.94 uA of charge current (trim_dnl bench, tt, schematic). The first switches of 0.5 um for two units in regular nfet_01v8 did not turn on with ICH at 0.89 V at ss_cold, because of their body effect and narrow width.
+
+## Trim steps
+
+The trim_dnl bench reads static charge and discharge currents at every code at 1.2 V in one run. At tt the worst step is -0.0013 LSB, and both banks are monotonic (trim_dnl bench, tt, schematic).
+
+## Whole-circuit run time
+
+The power bench runs one 10 us transient of the whole converter. Its run took 7.7 s of wall time with the first mirror and 18.3 s with the mirror of 243 devices (`signoff sim ... power --corner tt -j 1`, including about 3 s to load the models), so one simulated microsecond now costs about 1.5 s of CPU against 0.5 s before. Supply power at tt went from 297.3 to 299.7 uW (power bench, tt, schematic).
+
+## Start-up from zero input current is slow
+
+The mirror gate carries about 90 pF of unit gates, and at 0.1 V input the signal current moves it only slowly. The start-up bench's new case selects the input, which rises from 0 to 0.1 V after the supply, and gave no output edge within 20 us at tt (startup bench, tt, schematic). The cases at 1.2 V gave first edges of 0.26 to 8.4 us, against 1.4 us or less with the first mirror. A regular-threshold clamp from G to MIN (XCL) pulls G down while MIN is far below it, but the shift's own sink of a quarter unit cannot move the gate at 1.25 uA. This is still open.
