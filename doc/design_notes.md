@@ -76,7 +76,15 @@ The first mirror switched each trim leg's cascode gate to VDD, and the off low-t
 
 ## Trim steps
 
-The trim_dnl bench reads static charge and discharge currents at every code at 1.2 V in one run. At tt the worst step is -0.0013 LSB, and both banks are monotonic (trim_dnl bench, tt, schematic).
+The trim_dnl bench reads static charge and discharge currents at every code at 1.2 V in one run, and prints the off legs' leakage at 0.1 V input, code 0, as offleg_leak_pct until the margin bench carries it. Both banks are monotonic at every corner (trim_dnl bench, schematic).
+
+| Corner | Worst step | Off-leg leakage |
+|---|---|---|
+| tt | -0.0013 LSB | 0 % |
+| ss_cold | 0.0019 LSB | 1.6e-15 % |
+| ff_hot | 0.0018 LSB | 6.1e-5 % |
+
+The loop keeps at least 77.7 degrees of phase margin at ff_hot and 93.0 at tt over 0.1, 0.85 and 1.6 V input (loop bench, schematic).
 
 ## Whole-circuit run time
 
