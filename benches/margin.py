@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from fnmatch import fnmatch
 
-from whole import ROOT, corner_from_environment, run_deck, source_lines, SimulationError
+from whole import corner_from_environment, include_lines, run_deck, source_lines, SimulationError
 
 INPUTS = (0.1, 0.85, 1.6)
 CODES = (0, 16, 31)
@@ -65,9 +65,7 @@ def circuit_text(corner) -> str:
     """The whole converter with its ramp state and VCAP forced from outside."""
     lines = [
         "* whole converter held at static operating points",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
+        *include_lines(corner),
         "",
         *source_lines(corner, 16, 0.85, "in"),
         "",

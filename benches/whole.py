@@ -47,8 +47,18 @@ def corner_from_environment() -> Corner:
 
 def expected_period(vin: float, code: int) -> float:
     """Rough period from the nominal gain, used only to size a run."""
-    gain = (44.75 + code) / 60.0
+    gain = (45 + code) / 60.0
     return 1.0 / (NOMINAL_KHZ_PER_V * 1e3 * max(vin, 0.05) * gain)
+
+
+def include_lines(corner: Corner) -> list[str]:
+    """The corner's models, the sign-off's cells and the levels above them."""
+    return [
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'circuits' / 'vfc_vic_core.spice'}",
+        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
+    ]
 
 
 def source_lines(corner: Corner, code: int, vin: float, select: str) -> list[str]:
@@ -86,9 +96,7 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
     """Type out one transient of the whole converter."""
     lines = [
         f"* whole converter, code {code}, input {vin} V, select {select}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
+        *include_lines(corner),
     ]
     if temp is not None:
         lines.append(f".temp {temp}")
