@@ -132,6 +132,9 @@ module tb_vfc_cal;
     int  preset_walk [0:15];
     int  preset_walk_length;
     int  late_codes;
+    int  rearmed_steps;
+    int  counts_on_applying_edge;
+    bit  step_applied;
     int  overlaps;
     int  gated_edges_after_done;
     logic [2:0] last_selects;
@@ -160,6 +163,18 @@ module tb_vfc_cal;
     always @(posedge done)
         done_time = $realtime;
 
+    // Check that each search step counts from the edge after the one that applied its code
+    // The values are read before the edge updates them, so a step applied on one edge shows ARM (2) on the next.
+    always @(posedge dut.gated_clk) begin
+        if (step_applied) begin
+            if (dut.state == 2)
+                rearmed_steps++;
+            else
+                counts_on_applying_edge++;
+        end
+        step_applied = rst_n && dut.measured && (dut.phase == 0);
+    end
+
     always @(posedge sel_in)
         sel_in_time = $realtime;
 
@@ -186,6 +201,9 @@ module tb_vfc_cal;
         walk_length = 0;
         preset_walk_length = 0;
         late_codes = 0;
+        rearmed_steps = 0;
+        counts_on_applying_edge = 0;
+        step_applied = 1'b0;
         overlaps = 0;
         gated_edges_after_done = 0;
         last_selects = 3'b000;
@@ -233,6 +251,7 @@ module tb_vfc_cal;
               && (done_time - sel_in_time - SETTLE_NS) < 0.1 && (done_time - sel_in_time - SETTLE_NS) > -0.1);
         check({name, " break before make"}, overlaps == 0);
         check({name, " codes applied on edges"}, late_codes == 0);
+        check({name, " counts start after the applying edge"}, counts_on_applying_edge == 0 && rearmed_steps >= 5);
         check({name, " clock stopped"}, gated_edges_after_done <= 1);
 
         check({name, " search walk"}, walk_text(walk_length, 1'b0) == expected_walk);
@@ -251,7 +270,7 @@ module tb_vfc_cal;
         check({name, " untrimmed count"},
               untrimmed >= $floor(eight_periods(model_hz(mode, f12_hz, fixed_hz, 5'd16, 1.2))) - 1
               && untrimmed <= $ceil(eight_periods(model_hz(mode, f12_hz, fixed_hz, 5'd16, 1.2))) + 1);
-        check({name, " kept count in range"}, dut.kept_count >= 438 && dut.kept_count <= 450);
+        check({name, " kept count in range"}, dut.kept_count >= 438 && dut.kept_count <= 451);
     endtask
 
     // Check a calibration that ends with error
@@ -285,6 +304,22 @@ module tb_vfc_cal;
 
         calibrate(FIXED, 0.0, 1.0e9 / 1375.0);
         check_good("fixed 1375 ns", 5'd1, " 16 8 4 2 1 0 1");
+
+        // Run the edges of the error window, 451 counts kept and 452 rejected
+        calibrate(FIXED, 0.0, 8.0e9 / (451.0 * CLK_PERIOD));
+        check_good("fixed 451 counts", 5'd31, " 16 24 28 30 31");
+        check("fixed 451 counts kept", dut.kept_count == 451);
+
+        calibrate(FIXED, 0.0, 8.0e9 / (452.0 * CLK_PERIOD));
+        check_error("fixed 452 counts", -1.0, 0.0);
+        check("fixed 452 counts kept", dut.kept_count == 452);
+
+        calibrate(FIXED, 0.0, 8.0e9 / (438.0 * CLK_PERIOD));
+        check_good("fixed 438 counts", 5'd1, " 16 8 4 2 1 0 1");
+        check("fixed 438 counts kept", dut.kept_count == 438);
+
+        calibrate(FIXED, 0.0, 8.0e9 / (437.0 * CLK_PERIOD));
+        check_error("fixed 437 counts", -1.0, 0.0);
 
         // Run converters beyond the trim range
         calibrate(TRIMMED, 500.0e3, 0.0);

@@ -23,11 +23,10 @@ module vfc_cal #(
     localparam logic [9:0]  EDGE_LAST     = 10'd1023;
     localparam logic [12:0] WATCHDOG_LAST = 13'd7599;
 
-    // Target as nine times the count of eight periods
-    localparam logic [15:0] TARGET_NINE = 16'd4000;
-    localparam logic [11:0] COUNT_MIN   = 12'd438;
-    localparam logic [11:0] COUNT_MAX   = 12'd450;
-    localparam logic [11:0] COUNT_FULL  = 12'd4095;
+    // Target and error window as nine times the count of eight periods
+    localparam logic [15:0] TARGET_NINE   = 16'd4000;
+    localparam logic [15:0] DISTANCE_MAX  = 16'd59;
+    localparam logic [11:0] COUNT_FULL    = 12'd4095;
 
     typedef enum logic [3:0] {
         START,
@@ -147,7 +146,7 @@ module vfc_cal #(
     assign best_distance    = distance(best_count);
     assign neighbour_nearer = count_distance < best_distance;
     assign chosen_count     = neighbour_nearer ? count : best_count;
-    assign chosen_in_range  = (chosen_count >= COUNT_MIN) && (chosen_count <= COUNT_MAX);
+    assign chosen_in_range  = (neighbour_nearer ? count_distance : best_distance) <= DISTANCE_MAX;
 
     // Detect faults
     assign edge_lost        = ((state == ARM) || (state == COUNT)) && !fout_rise
@@ -226,12 +225,12 @@ module vfc_cal #(
                             periods <= periods + 3'd1;
 
                         if (measured) begin
-                            // Restart the count on the same edge
-                            count   <= 12'd1;
-                            periods <= 3'd0;
-
                             case (phase)
+                                // Apply the next code on this edge and count from the next one
+                                // The code reaches the mirror 50 to 75 ns after this edge, so a count
+                                // that began here would carry part of a period at the old code.
                                 SEARCH: begin
+                                    state <= ARM;
                                     if (first_step)
                                         untrimmed_count <= count;
                                     first_step <= 1'b0;
