@@ -109,8 +109,8 @@ def case_lines(number: int, case: Case, vdd: float) -> list[str]:
     """Set the sources of one case and solve its operating point."""
     charging = case.state == "charging"
     levels = {
-        "vfchg": 0.0 if charging else vdd,
-        "vfchgb": vdd if charging else 0.0,
+        "vfchg": vdd if charging else 0.0,
+        "vfchgb": 0.0 if charging else vdd,
         "vfdis": 0.0 if charging else vdd,
         "vfdisb": vdd if charging else 0.0,
     }
