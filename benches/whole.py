@@ -150,3 +150,40 @@ def measure_period(corner: Corner, code: int, vin: float, select: str = "12", te
         return period(edges, skip=1)
     except BunvicError as problem:
         raise SimulationError(f"{tag}: {problem}") from None
+
+
+def subcircuit_ports(*paths: Path) -> dict[str, list[str]]:
+    """Port lists of every subcircuit defined in the given netlists, by lower-case name."""
+    ports: dict[str, list[str]] = {}
+    for path in paths:
+        lines = path.read_text().splitlines()
+        for number, line in enumerate(lines):
+            words = line.split()
+            if len(words) < 2 or words[0].lower() != ".subckt":
+                continue
+
+            # Join continuation lines and drop parameters
+            following = number + 1
+            while following < len(lines) and lines[following].startswith("+"):
+                words += lines[following][1:].split()
+                following += 1
+            ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def instance(name: str, cell: str, nets: dict[str, str], ports: dict[str, list[str]]) -> str:
+    """One subcircuit instance with its nets given by port name.
+
+    A port that the map leaves out gets a net of its own, so a block may gain a
+    port that this bench does not use. A net named for a port that the block
+    does not have is an error.
+    """
+    if cell.lower() not in ports:
+        raise SimulationError(f"no subcircuit {cell} in the netlists")
+    names = [port.lower() for port in ports[cell.lower()]]
+    wanted = {port.lower(): net for port, net in nets.items()}
+    unknown = sorted(set(wanted) - set(names))
+    if unknown:
+        raise SimulationError(f"{cell} has no port {', '.join(unknown)}")
+    connected = [wanted.get(port, f"{name.lower()}_{port}") for port in names]
+    return f"{name} {' '.join(connected)} {cell}"
