@@ -32,7 +32,9 @@ XN2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.
 * Miller compensation
 * 2 pF and a 26 kohm zero resistor, which puts the zero into the left half-plane
 * ahead of the follower pole at 20 uA and 105 C
-XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=1 l=80 $ about 26 kohm
-XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF
+XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=0.69 l=54.865 $ about 26 kohm, 0.69 um is a width that the layout generator draws
+* Two units of 21.9 um square hold the 2 pF of one 31 um square, because the kit draws MIM units only up to 30 um.
+XCC1 ZC OUT sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9 $ about 1 pF
+XCC2 ZC OUT sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9 $ as XCC1
 
 .ends vfc_ota

@@ -1,0 +1,452 @@
+# Voltage-to-current core layout
+
+# Mirror unit array
+# Each leg is named by its drain net, with its count of identical units.
+set mirror_unit {w 1 l 4}
+set mirror_rows 8
+set mirror_columns 28
+set mirror_legs {MS 60 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16}
+
+# Mirror cascodes
+# One cascode unit sits on each mirror unit's leg, with the leg's gate and output.
+set cascode_unit {w 1 l 1}
+set cascode_rows 4
+set cascode_columns 56
+set cascode_legs {
+    MS {PCASM MIN} SAB {PCASM ICH} SBB {PCASM ISK}
+    SA0 {PC0 ICH} SA1 {PC1 ICH} SA2 {PC2 ICH} SA3 {PC3 ICH} SA4 {PC4 ICH}
+    SB0 {PC0 ISK} SB1 {PC1 ISK} SB2 {PC2 ISK} SB3 {PC3 ISK} SB4 {PC4 ISK}
+}
+
+# Amplifier input pair and fold sinks
+set pair_unit {w 5 l 1}
+set pair_pattern {{M1 M2 M2 M1} {M2 M1 M1 M2}}
+set pair_nets {M1 {FB FOLD1} M2 {VA FOLD2}}
+set sink_unit {w 1.5 l 2}
+set sink_pattern {S1 S2 S2 S1}
+set sink_nets {S1 FOLD1 S2 FOLD2}
+
+# Single devices
+# Each entry is w, l, gate, source and drain.
+set amplifier_pmos {
+    {10 2 PB VDD TAIL} {2 2 X1 VDD LS1} {2 2 X1 VDD LS2} {2 0.5 PCAS LS1 X1} {2 0.5 PCAS LS2 STAGE1}
+    {6 2 STAGE1 VDD GATE} {2 3 PCASM VDD PCASM}
+}
+set amplifier_nmos {
+    {2 0.5 NCAS FOLD1 X1} {2 0.5 NCAS FOLD2 STAGE1} {3 2 NB VSS GATE} {2 2 NB VSS PCASM}
+}
+set follower {{10 1 GATE VS MIN}}
+set switch_size {inverter_p {0.84 0.15} inverter_n {0.42 0.15} pass_n {0.42 0.15} pass_p {0.42 0.35} pull_up {0.42 0.15}}
+
+# Resistors
+# Each entry is the kit's device, w, l and the two ends. Rs's units alternate with dummies at both ends.
+set resistors {
+    {res_high_po_1p41 1.41 18.22 VSS VSS} {res_high_po_1p41 1.41 18.22 VS RH1} {res_generic_po 2 20.75 MID RG1}
+    {res_high_po_1p41 1.41 18.22 RH1 RH2} {res_generic_po 2 20.75 RG1 RG2} {res_high_po_1p41 1.41 18.22 RH2 RH3}
+    {res_generic_po 2 20.75 RG2 RG3} {res_high_po_1p41 1.41 18.22 RH3 MID} {res_generic_po 2 20.75 RG3 VSS}
+    {res_high_po_1p41 1.41 18.22 VSS VSS} {res_high_po_0p69 0.69 54.865 STAGE1 ZC}
+}
+
+# Capacitors
+# Each entry is w, l, top plate and bottom plate.
+set capacitors {{21.9 21.9 ZC GATE} {21.9 21.9 ZC GATE} {22 22 PCASM VDD}}
+
+set ports {VA FB VS ICH ISK T0 T1 T2 T3 T4 NB PB NCAS PCAS VDD VSS}
+set output build/layout/vfc_vic_core.gds
+
+# Wiring pitches in um
+set track_pitch 0.7
+set spine_pitch 1.0
+set device_gap 0.6
+set row_gap 0.8
+
+proc on_grid {value} {
+    format %.3f [expr {round($value / 0.005) * 0.005}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Snap the centre first, so that every via keeps its full size
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    set x [on_grid $x]
+    set y [on_grid $y]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Place a kit device with its origin at x y
+proc place {name device parameters x y} {
+    global definitions
+    set key "$device $parameters"
+    if {![info exists definitions($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$device $name {*}$parameters
+        select cell $name
+        set definitions($key) [instance list celldef $name]
+        delete
+    }
+    getcell $definitions($key) child 0 0 parent [expr {round($x / 0.005)}] [expr {round($y / 0.005)}]
+    identify $name
+}
+
+# Wire terminals to one channel of tracks
+# A terminal is net, x, y, the side of its channel and the via stack that lands it on metal 2.
+proc channel {nets bottom terminals side} {
+    global track_pitch tracks
+    set index 0
+    foreach net $nets {
+        set track_y($net) [expr {$bottom + 0.35 + $index * $track_pitch}]
+        incr index
+    }
+    foreach terminal $terminals {
+        lassign $terminal net x y terminal_side stack
+        if {$terminal_side ne $side} continue
+        switch $stack {
+            via1 {square via1 $x $y 0.28}
+            via2 {square via2 $x $y 0.3}
+            via3 {square via3 $x $y 0.34; square via2 $x $y 0.3}
+            mcon {square metal1 $x $y 0.34; square mcon $x $y 0.17; square via1 $x $y 0.28}
+        }
+        paint_box metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track_y($net)
+        square via2 $x $track_y($net) 0.3
+        lappend ends($net) $x
+    }
+    foreach net $nets {
+        set xs [lsort -real $ends($net)]
+        lappend tracks [list $net $track_y($net) [lindex $xs 0] [lindex $xs end]]
+    }
+    return [expr {$bottom + 0.35 + $index * $track_pitch}]
+}
+
+proc channel_nets {terminals side} {
+    set nets {}
+    foreach terminal $terminals {
+        if {[lindex $terminal 3] eq $side} {lappend nets [lindex $terminal 0]}
+    }
+    lsort -unique $nets
+}
+
+# Place one row of items between its two channels
+# Each item gives its width, its height, a placing command and its terminals relative to its origin.
+proc row {items} {
+    global cursor left right row_gap ties track_pitch
+    set height 0
+    set terminals $ties
+    set ties {}
+    foreach item $items {
+        set height [expr {max($height, [lindex $item 1])}]
+    }
+    set below [channel_nets [concat $terminals [join [lmap item $items {lindex $item 3}]]] down]
+    set centre [expr {$cursor + 0.35 + [llength $below] * $track_pitch + $row_gap + $height / 2.0}]
+    set x $left
+    foreach item $items {
+        lassign $item width item_height command item_terminals
+        set origin [expr {$x + $width / 2.0}]
+        {*}$command $origin $centre
+        foreach terminal $item_terminals {
+            lassign $terminal net dx dy side stack
+            lappend terminals [list $net [expr {$origin + $dx}] [expr {$centre + $dy}] $side $stack]
+        }
+        set x [expr {$x + $width}]
+    }
+    set right [expr {max($right, $x)}]
+    channel $below $cursor $terminals down
+    set above [channel_nets $terminals up]
+    set cursor [channel $above [expr {$centre + $height / 2.0 + $row_gap}] $terminals up]
+}
+
+# Describe one transistor as a row item
+proc transistor {name device w l gate source drain} {
+    global device_gap
+    set gate_y [expr {[string match nfet* $device] ? $w / 2.0 + 0.275 : $w / 2.0 + 0.32}]
+    set pad [expr {$l / 2.0 + 0.145}]
+    list [expr {$l + 0.58 + $device_gap}] [expr {$w + 1.0}] \
+        [list place $name $device "w $w l $l nf 1 guard 0"] [list [list $gate 0 $gate_y up via1] \
+        [list $source -$pad 0 down via1] [list $drain $pad 0 down via1]]
+}
+
+# Describe one resistor as a row item
+proc resistor {name device w l low high} {
+    set end [expr {$l / 2.0 + 1.0}]
+    list [expr {$w + 1.6}] [expr {$l + 4.2}] [list place $name $device "w $w l $l guard 0"] \
+        [list [list $low 0 -$end down via1] [list $high 0 $end up via1]]
+}
+
+# Describe one MIM capacitor as a row item
+# Bring the top plate out on a metal 4 tab and the bottom plate on a metal 3 tab,
+# because the plates themselves lie on metal 3 and metal 4 over each other.
+proc capacitor {name w l top bottom} {
+    set plate_x [expr {-0.73}]
+    set end [expr {$l / 2.0 + 1.2}]
+    list [expr {$w + 4.0}] [expr {$l + 3.0}] [list capacitor_place $name $w $l] \
+        [list [list $top $plate_x $end up via3] [list $bottom $plate_x -$end down via2]]
+}
+
+proc capacitor_place {name w l x y} {
+    place $name cap_mim_m3_1 "w $w l $l" $x $y
+    set plate_x [expr {$x - 0.73}]
+    set end [expr {$l / 2.0}]
+    paint_box metal4 [expr {$plate_x - 0.5}] [expr {$y + $end - 1.0}] [expr {$plate_x + 0.5}] [expr {$y + $end + 1.6}]
+    paint_box metal3 [expr {$plate_x - 0.5}] [expr {$y - $end - 1.6}] [expr {$plate_x + 0.5}] [expr {$y - $end}]
+}
+
+# Open and close a guarded group of rows
+proc group_open {net} {
+    global cursor left ties group_bottom
+    set group_bottom $cursor
+    set cursor [expr {$cursor + 0.8}]
+    lappend ties [list $net [expr {$left - 1.0}] [expr {$group_bottom + 0.3}] down mcon]
+}
+
+proc group_close {kind} {
+    global cursor left right group_bottom
+    set cursor [expr {$cursor + 0.5}]
+    box [on_grid [expr {$left - 1.0}]]um [on_grid [expr {$group_bottom + 0.3}]]um [on_grid [expr {$right + 1.0}]]um [on_grid $cursor]um
+    if {$kind eq "nwell"} {
+        sky130::nwell_draw
+    } else {
+        sky130::subconn_guard_draw
+    }
+    set cursor [expr {$cursor + 2.5}]
+}
+
+# Spread each leg's pairs of units from the centre outwards
+# Units of a pair sit point-symmetric about the array's centre, so every leg shares its centroid.
+proc centroid {rows columns legs} {
+    set pairs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set partner [expr {($rows - 1 - $r) * $columns + ($columns - 1 - $c)}]
+            set index [expr {$r * $columns + $c}]
+            if {$index < $partner} {
+                set distance [expr {4 * ($r - ($rows - 1) / 2.0) ** 2 + ($c - ($columns - 1) / 2.0) ** 2}]
+                lappend pairs [list $distance $index $partner]
+            }
+        }
+    }
+    set pairs [lsort -real -index 0 $pairs]
+
+    # Pair the odd units of all legs among themselves first
+    set odd {}
+    set tokens {}
+    foreach {leg count} $legs {
+        if {$count % 2} {lappend odd $leg}
+        set half [expr {$count / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            lappend tokens [list [expr {($k + 0.5) / $half}] $leg $leg]
+        }
+    }
+    if {[llength $odd] % 2} {lappend odd ""}
+    set ordered {}
+    foreach {a b} $odd {lappend ordered [list 0 $a $b]}
+    set ordered [concat $ordered [lsort -real -index 0 $tokens]]
+
+    set cells [lrepeat [expr {$rows * $columns}] ""]
+    foreach token $ordered pair $pairs {
+        if {$token eq ""} break
+        lset cells [lindex $pair 1] [lindex $token 1]
+        lset cells [lindex $pair 2] [lindex $token 2]
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend grid [lrange $cells [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+    }
+    return $grid
+}
+
+# Build an array of unit rows with a dummy ring
+proc unit_array {name device unit grid body netlist} {
+    set w [dict get $unit w]
+    set l [dict get $unit l]
+    set columns [llength [lindex $grid 0]]
+    set dummy_row [lrepeat $columns ""]
+    set index 0
+    foreach cells [concat [list $dummy_row] $grid [list $dummy_row]] {
+        set items {}
+        foreach leg [concat [list ""] $cells [list ""]] {
+            if {$leg eq ""} {
+                set nets [list $body $body $body]
+            } else {
+                set nets [{*}$netlist $leg]
+            }
+            lappend items [transistor ${name}_$index $device $w $l {*}$nets]
+            incr index
+        }
+        row $items
+    }
+}
+
+proc mirror_nets {leg} {
+    list MIN VDD $leg
+}
+
+proc cascode_nets {leg} {
+    global cascode_legs
+    lassign [dict get $cascode_legs $leg] gate drain
+    list $gate $leg $drain
+}
+
+proc pattern_nets {nets source leg} {
+    lassign [dict get $nets $leg] gate drain
+    list $gate $source $drain
+}
+
+proc sink_nets_of {leg} {
+    global sink_nets
+    list NB VSS [dict get $sink_nets $leg]
+}
+
+# Start the cell
+drc off
+snap internal
+load vfc_vic_core
+set cursor 0.0
+set left 2.0
+set right 0.0
+set ties {}
+set tracks {}
+
+# Amplifier and follower NMOS
+puts "vfc_vic_core: amplifier nmos"
+group_open VSS
+set items {}
+foreach leg [concat [list ""] $sink_pattern [list ""]] {
+    set nets [expr {$leg eq "" ? {VSS VSS VSS} : [sink_nets_of $leg]}]
+    lappend items [transistor sink_[llength $items] nfet_01v8 [dict get $sink_unit w] [dict get $sink_unit l] {*}$nets]
+}
+row $items
+set items {}
+foreach device $amplifier_nmos {
+    lappend items [transistor nmos_[llength $items] nfet_01v8 {*}$device]
+}
+foreach bit {0 1 2 3 4} {
+    lassign [dict get $switch_size inverter_n] w l
+    lappend items [transistor inverter_n$bit nfet_01v8 $w $l T$bit VSS T${bit}_B]
+    lassign [dict get $switch_size pass_n] w l
+    lappend items [transistor pass_n$bit nfet_01v8 $w $l T$bit PC$bit PCASM]
+}
+row $items
+set items {}
+foreach device $follower {
+    lappend items [transistor follower_[llength $items] nfet_01v8_lvt {*}$device]
+}
+row $items
+group_close psub
+
+# Resistors
+puts "vfc_vic_core: resistors"
+group_open VSS
+set items {}
+foreach resistor $resistors {
+    lassign $resistor device w l low high
+    lappend items [resistor resistor_[llength $items] $device $w $l $low $high]
+}
+row $items
+group_close psub
+
+# Capacitors
+puts "vfc_vic_core: capacitors"
+set items {}
+foreach capacitor $capacitors {
+    lappend items [capacitor capacitor_[llength $items] {*}$capacitor]
+}
+row $items
+set cursor [expr {$cursor + 2.5}]
+
+# Amplifier PMOS
+puts "vfc_vic_core: amplifier pmos"
+group_open VDD
+foreach pattern $pair_pattern {
+    set items {}
+    foreach leg [concat [list ""] $pattern [list ""]] {
+        set nets [expr {$leg eq "" ? {VDD VDD VDD} : [pattern_nets $pair_nets TAIL $leg]}]
+        lappend items [transistor pair_[incr pair_index] pfet_01v8_lvt [dict get $pair_unit w] [dict get $pair_unit l] {*}$nets]
+    }
+    row $items
+}
+set items {}
+foreach device $amplifier_pmos {
+    lappend items [transistor pmos_[llength $items] pfet_01v8_lvt {*}$device]
+}
+foreach bit {0 1 2 3 4} {
+    lassign [dict get $switch_size pass_p] w l
+    lappend items [transistor pass_p$bit pfet_01v8_lvt $w $l T${bit}_B PC$bit PCASM]
+}
+row $items
+group_close nwell
+
+# Leg switch PMOS
+puts "vfc_vic_core: switch pmos"
+group_open VDD
+set items {}
+foreach bit {0 1 2 3 4} {
+    lassign [dict get $switch_size inverter_p] w l
+    lappend items [transistor inverter_p$bit pfet_01v8 $w $l T$bit VDD T${bit}_B]
+    lassign [dict get $switch_size pull_up] w l
+    lappend items [transistor pull_up$bit pfet_01v8 $w $l T$bit VDD PC$bit]
+}
+row $items
+group_close nwell
+
+# Mirror cascodes
+puts "vfc_vic_core: mirror cascodes"
+group_open VDD
+unit_array cascode pfet_01v8_lvt $cascode_unit [centroid $cascode_rows $cascode_columns $mirror_legs] VDD cascode_nets
+group_close nwell
+
+# Mirror units
+puts "vfc_vic_core: mirror units"
+group_open VDD
+unit_array mirror pfet_01v8_lvt $mirror_unit [centroid $mirror_rows $mirror_columns $mirror_legs] VDD mirror_nets
+group_close nwell
+
+# Join tracks with spines
+puts "vfc_vic_core: spines"
+foreach track $tracks {
+    dict incr uses [lindex $track 0]
+}
+set spine_nets $ports
+dict for {net count} $uses {
+    if {$count > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+}
+set top $cursor
+set index 0
+foreach net $spine_nets {
+    set spine_x($net) [expr {$right + 2.0 + $index * $spine_pitch}]
+    set spine_low($net) $top
+    set spine_high($net) 0
+    incr index
+}
+foreach track $tracks {
+    lassign $track net y low high
+    if {[info exists spine_x($net)]} {
+        set high $spine_x($net)
+        square via3 $high $y 0.34
+        set spine_low($net) [expr {min($spine_low($net), $y)}]
+        set spine_high($net) [expr {max($spine_high($net), $y)}]
+    }
+    paint_box metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+}
+foreach net $spine_nets {
+    set high [expr {$net in $ports ? $top : $spine_high($net) + 0.2}]
+    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$spine_low($net) - 0.2}] [expr {$spine_x($net) + 0.2}] $high
+}
+
+# Label the ports at the top edge
+set index 1
+foreach net $ports {
+    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$top - 0.4}] [expr {$spine_x($net) + 0.2}] $top
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# Write the layout
+select top cell
+puts "vfc_vic_core: [llength $tracks] tracks, [llength $spine_nets] spines, size [on_grid [expr {$spine_x([lindex $spine_nets end]) + 1.0}]] um by [on_grid $top] um"
+gds write $output
+puts "vfc_vic_core: wrote $output"
+quit -noprompt
