@@ -6,12 +6,14 @@ set mirror_unit {w 1 l 4}
 set mirror_rows 8
 set mirror_columns 28
 set mirror_legs {MS 60 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16}
+set mirror_tap_every 5
 
 # Mirror cascodes
 # One cascode unit sits on each mirror unit's leg, with the leg's gate and output.
 set cascode_unit {w 1 l 1}
 set cascode_rows 4
 set cascode_columns 56
+set cascode_tap_every 10
 set cascode_legs {
     MS {PCASM MIN} SAB {PCASM ICH} SBB {PCASM ISK}
     SA0 {PC0 ICH} SA1 {PC1 ICH} SA2 {PC2 ICH} SA3 {PC3 ICH} SA4 {PC4 ICH}
@@ -78,6 +80,29 @@ proc square {layer x y size} {
     paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Land vias with the wider enclosure in one direction
+# The kit asks for 0.085 um of metal around a via on two opposite sides, so each
+# landing is longer along its wire than across it.
+proc via1 {x y along} {
+    lassign [expr {$along eq "x" ? {0.36 0.26} : {0.26 0.36}}] width height
+    foreach layer {metal1 metal2} {
+        paint_box $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+    }
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    paint_box metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square metal3 $x $y 0.34
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    paint_box metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    square metal4 $x $y 0.34
+    square via3 $x $y 0.32
+}
+
 # Place a kit device with its origin at x y
 proc place {name device parameters x y} {
     global definitions
@@ -106,13 +131,14 @@ proc channel {nets bottom terminals side} {
         lassign $terminal net x y terminal_side stack
         if {$terminal_side ne $side} continue
         switch $stack {
-            via1 {square via1 $x $y 0.28}
-            via2 {square via2 $x $y 0.3}
-            via3 {square via3 $x $y 0.34; square via2 $x $y 0.3}
-            mcon {square metal1 $x $y 0.34; square mcon $x $y 0.17; square via1 $x $y 0.28}
+            pad {via1 $x $y y}
+            gate {via1 $x $y x}
+            plate {via2 $x $y}
+            top_plate {square metal3 $x $y 0.5; via3 $x $y; via2 $x $y}
+            tie {square mcon $x $y 0.17; via1 $x $y y}
         }
         paint_box metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track_y($net)
-        square via2 $x $track_y($net) 0.3
+        via2 $x $track_y($net)
         lappend ends($net) $x
     }
     foreach net $nets {
@@ -165,33 +191,56 @@ proc transistor {name device w l gate source drain} {
     set gate_y [expr {[string match nfet* $device] ? $w / 2.0 + 0.275 : $w / 2.0 + 0.32}]
     set pad [expr {$l / 2.0 + 0.145}]
     list [expr {$l + 0.58 + $device_gap}] [expr {$w + 1.0}] \
-        [list place $name $device "w $w l $l nf 1 guard 0"] [list [list $gate 0 $gate_y up via1] \
-        [list $source -$pad 0 down via1] [list $drain $pad 0 down via1]]
+        [list transistor_place $name $device "w $w l $l nf 1 guard 0" $gate_y] [list [list $gate 0 $gate_y up gate] \
+        [list $source -$pad 0 down pad] [list $drain $pad 0 down pad]]
+}
+
+# Widen the unused lower gate contact, which alone is below the kit's least metal 1 area
+proc transistor_place {name device parameters gate_y x y} {
+    place $name $device $parameters $x $y
+    set y [expr {$y - $gate_y}]
+    paint_box metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
 }
 
 # Describe one resistor as a row item
 proc resistor {name device w l low high} {
     set end [expr {$l / 2.0 + 1.0}]
     list [expr {$w + 1.6}] [expr {$l + 4.2}] [list place $name $device "w $w l $l guard 0"] \
-        [list [list $low 0 -$end down via1] [list $high 0 $end up via1]]
+        [list [list $low 0 -$end down pad] [list $high 0 $end up pad]]
 }
 
 # Describe one MIM capacitor as a row item
 # Bring the top plate out on a metal 4 tab and the bottom plate on a metal 3 tab,
-# because the plates themselves lie on metal 3 and metal 4 over each other.
+# because the plates lie over each other. The top plate's via to metal 3 keeps
+# 1.34 um from the MIM, as the kit's rules ask.
 proc capacitor {name w l top bottom} {
     set plate_x [expr {-0.73}]
-    set end [expr {$l / 2.0 + 1.2}]
-    list [expr {$w + 4.0}] [expr {$l + 3.0}] [list capacitor_place $name $w $l] \
-        [list [list $top $plate_x $end up via3] [list $bottom $plate_x -$end down via2]]
+    set end [expr {$l / 2.0 + 1.8}]
+    list [expr {$w + 4.0}] [expr {$l + 4.2}] [list capacitor_place $name $w $l] \
+        [list [list $top $plate_x $end up top_plate] [list $bottom $plate_x -$end down plate]]
 }
 
 proc capacitor_place {name w l x y} {
     place $name cap_mim_m3_1 "w $w l $l" $x $y
     set plate_x [expr {$x - 0.73}]
     set end [expr {$l / 2.0}]
-    paint_box metal4 [expr {$plate_x - 0.5}] [expr {$y + $end - 1.0}] [expr {$plate_x + 0.5}] [expr {$y + $end + 1.6}]
-    paint_box metal3 [expr {$plate_x - 0.5}] [expr {$y - $end - 1.6}] [expr {$plate_x + 0.5}] [expr {$y - $end}]
+    paint_box metal4 [expr {$plate_x - 0.5}] [expr {$y + $end - 1.0}] [expr {$plate_x + 0.5}] [expr {$y + $end + 2.2}]
+    paint_box metal3 [expr {$plate_x - 0.5}] [expr {$y - $end - 2.2}] [expr {$plate_x + 0.5}] [expr {$y - $end}]
+}
+
+# Describe one well or substrate tap as a row item
+proc tap {net} {
+    list 1.2 1.0 [list tap_place [expr {$net eq "VDD" ? "n" : "p"}]] [list [list $net 0 0 down tie]]
+}
+
+proc tap_place {kind x y} {
+    paint_box ${kind}sd [expr {$x - 0.205}] [expr {$y - 0.265}] [expr {$x + 0.205}] [expr {$y + 0.265}]
+    square ${kind}sc $x $y 0.17
+    paint_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+proc with_taps {net items} {
+    concat [list [tap $net]] $items [list [tap $net]]
 }
 
 # Open and close a guarded group of rows
@@ -199,7 +248,7 @@ proc group_open {net} {
     global cursor left ties group_bottom
     set group_bottom $cursor
     set cursor [expr {$cursor + 0.8}]
-    lappend ties [list $net [expr {$left - 1.0}] [expr {$group_bottom + 0.3}] down mcon]
+    lappend ties [list $net [expr {$left - 1.0}] [expr {$group_bottom + 0.3}] down tie]
 }
 
 proc group_close {kind} {
@@ -258,7 +307,8 @@ proc centroid {rows columns legs} {
 }
 
 # Build an array of unit rows with a dummy ring
-proc unit_array {name device unit grid body netlist} {
+# Taps every few columns keep each device within 15 um of its well tie.
+proc unit_array {name device unit grid body netlist tap_every} {
     set w [dict get $unit w]
     set l [dict get $unit l]
     set columns [llength [lindex $grid 0]]
@@ -271,6 +321,9 @@ proc unit_array {name device unit grid body netlist} {
                 set nets [list $body $body $body]
             } else {
                 set nets [{*}$netlist $leg]
+            }
+            if {[llength $items] % ($tap_every + 1) == $tap_every} {
+                lappend items [tap $body]
             }
             lappend items [transistor ${name}_$index $device $w $l {*}$nets]
             incr index
@@ -309,33 +362,6 @@ set right 0.0
 set ties {}
 set tracks {}
 
-# Amplifier and follower NMOS
-puts "vfc_vic_core: amplifier nmos"
-group_open VSS
-set items {}
-foreach leg [concat [list ""] $sink_pattern [list ""]] {
-    set nets [expr {$leg eq "" ? {VSS VSS VSS} : [sink_nets_of $leg]}]
-    lappend items [transistor sink_[llength $items] nfet_01v8 [dict get $sink_unit w] [dict get $sink_unit l] {*}$nets]
-}
-row $items
-set items {}
-foreach device $amplifier_nmos {
-    lappend items [transistor nmos_[llength $items] nfet_01v8 {*}$device]
-}
-foreach bit {0 1 2 3 4} {
-    lassign [dict get $switch_size inverter_n] w l
-    lappend items [transistor inverter_n$bit nfet_01v8 $w $l T$bit VSS T${bit}_B]
-    lassign [dict get $switch_size pass_n] w l
-    lappend items [transistor pass_n$bit nfet_01v8 $w $l T$bit PC$bit PCASM]
-}
-row $items
-set items {}
-foreach device $follower {
-    lappend items [transistor follower_[llength $items] nfet_01v8_lvt {*}$device]
-}
-row $items
-group_close psub
-
 # Resistors
 puts "vfc_vic_core: resistors"
 group_open VSS
@@ -356,6 +382,33 @@ foreach capacitor $capacitors {
 row $items
 set cursor [expr {$cursor + 2.5}]
 
+# Amplifier and follower NMOS
+puts "vfc_vic_core: amplifier nmos"
+group_open VSS
+set items {}
+foreach leg [concat [list ""] $sink_pattern [list ""]] {
+    set nets [expr {$leg eq "" ? {VSS VSS VSS} : [sink_nets_of $leg]}]
+    lappend items [transistor sink_[llength $items] nfet_01v8 [dict get $sink_unit w] [dict get $sink_unit l] {*}$nets]
+}
+row [with_taps VSS $items]
+set items {}
+foreach device $amplifier_nmos {
+    lappend items [transistor nmos_[llength $items] nfet_01v8 {*}$device]
+}
+foreach bit {0 1 2 3 4} {
+    lassign [dict get $switch_size inverter_n] w l
+    lappend items [transistor inverter_n$bit nfet_01v8 $w $l T$bit VSS T${bit}_B]
+    lassign [dict get $switch_size pass_n] w l
+    lappend items [transistor pass_n$bit nfet_01v8 $w $l T$bit PC$bit PCASM]
+}
+row [with_taps VSS $items]
+set items {}
+foreach device $follower {
+    lappend items [transistor follower_[llength $items] nfet_01v8_lvt {*}$device]
+}
+row [with_taps VSS $items]
+group_close psub
+
 # Amplifier PMOS
 puts "vfc_vic_core: amplifier pmos"
 group_open VDD
@@ -365,7 +418,7 @@ foreach pattern $pair_pattern {
         set nets [expr {$leg eq "" ? {VDD VDD VDD} : [pattern_nets $pair_nets TAIL $leg]}]
         lappend items [transistor pair_[incr pair_index] pfet_01v8_lvt [dict get $pair_unit w] [dict get $pair_unit l] {*}$nets]
     }
-    row $items
+    row [with_taps VDD $items]
 }
 set items {}
 foreach device $amplifier_pmos {
@@ -375,8 +428,10 @@ foreach bit {0 1 2 3 4} {
     lassign [dict get $switch_size pass_p] w l
     lappend items [transistor pass_p$bit pfet_01v8_lvt $w $l T${bit}_B PC$bit PCASM]
 }
-row $items
+row [with_taps VDD $items]
 group_close nwell
+set amplifier_top $cursor
+set amplifier_right $right
 
 # Leg switch PMOS
 puts "vfc_vic_core: switch pmos"
@@ -388,19 +443,19 @@ foreach bit {0 1 2 3 4} {
     lassign [dict get $switch_size pull_up] w l
     lappend items [transistor pull_up$bit pfet_01v8 $w $l T$bit VDD PC$bit]
 }
-row $items
+row [with_taps VDD $items]
 group_close nwell
 
 # Mirror cascodes
 puts "vfc_vic_core: mirror cascodes"
 group_open VDD
-unit_array cascode pfet_01v8_lvt $cascode_unit [centroid $cascode_rows $cascode_columns $mirror_legs] VDD cascode_nets
+unit_array cascode pfet_01v8_lvt $cascode_unit [centroid $cascode_rows $cascode_columns $mirror_legs] VDD cascode_nets $cascode_tap_every
 group_close nwell
 
 # Mirror units
 puts "vfc_vic_core: mirror units"
 group_open VDD
-unit_array mirror pfet_01v8_lvt $mirror_unit [centroid $mirror_rows $mirror_columns $mirror_legs] VDD mirror_nets
+unit_array mirror pfet_01v8_lvt $mirror_unit [centroid $mirror_rows $mirror_columns $mirror_legs] VDD mirror_nets $mirror_tap_every
 group_close nwell
 
 # Join tracks with spines
@@ -413,32 +468,45 @@ dict for {net count} $uses {
     if {$count > 1 && $net ni $spine_nets} {lappend spine_nets $net}
 }
 set top $cursor
-set index 0
 foreach net $spine_nets {
-    set spine_x($net) [expr {$right + 2.0 + $index * $spine_pitch}]
     set spine_low($net) $top
     set spine_high($net) 0
-    incr index
+}
+foreach track $tracks {
+    lassign $track net y
+    if {$net in $spine_nets} {
+        set spine_low($net) [expr {min($spine_low($net), $y)}]
+        set spine_high($net) [expr {max($spine_high($net), $y)}]
+    }
+}
+
+# Keep the amplifier's own spines beside it
+# Nets that stay below the mirror get spines right of the amplifier, so their tracks stay short.
+set near 0
+set far 0
+foreach net $spine_nets {
+    if {$spine_high($net) < $amplifier_top} {
+        set spine_x($net) [expr {$amplifier_right + 2.0 + [incr near] * $spine_pitch}]
+    } else {
+        set spine_x($net) [expr {$right + 2.0 + [incr far] * $spine_pitch}]
+    }
 }
 foreach track $tracks {
     lassign $track net y low high
     if {[info exists spine_x($net)]} {
         set high $spine_x($net)
-        square via3 $high $y 0.34
-        set spine_low($net) [expr {min($spine_low($net), $y)}]
-        set spine_high($net) [expr {max($spine_high($net), $y)}]
+        via3 $high $y
     }
     paint_box metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
 }
 foreach net $spine_nets {
-    set high [expr {$net in $ports ? $top : $spine_high($net) + 0.2}]
-    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$spine_low($net) - 0.2}] [expr {$spine_x($net) + 0.2}] $high
+    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$spine_low($net) - 0.4}] [expr {$spine_x($net) + 0.2}] [expr {$spine_high($net) + 0.4}]
 }
 
-# Label the ports at the top edge
+# Label the ports at their spines' top ends
 set index 1
 foreach net $ports {
-    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$top - 0.4}] [expr {$spine_x($net) + 0.2}] $top
+    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$spine_high($net)}] [expr {$spine_x($net) + 0.2}] [expr {$spine_high($net) + 0.4}]
     label $net c metal4
     port make $index
     incr index
@@ -446,7 +514,7 @@ foreach net $ports {
 
 # Write the layout
 select top cell
-puts "vfc_vic_core: [llength $tracks] tracks, [llength $spine_nets] spines, size [on_grid [expr {$spine_x([lindex $spine_nets end]) + 1.0}]] um by [on_grid $top] um"
+puts "vfc_vic_core: [llength $tracks] tracks, [llength $spine_nets] spines, size [on_grid [expr {$right + 3.0 + $far * $spine_pitch}]] um by [on_grid $top] um"
 gds write $output
 puts "vfc_vic_core: wrote $output"
 quit -noprompt
