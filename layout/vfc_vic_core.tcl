@@ -2,22 +2,26 @@
 
 # Mirror unit array
 # Each leg is named by its drain net, with its count of identical units.
-set mirror_unit {w 1 l 4}
-set mirror_rows 8
-set mirror_columns 28
-set mirror_legs {MS 60 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16}
-set mirror_tap_every 5
+set mirror_unit {w 4 l 20}
+set mirror_rows 14
+set mirror_columns 16
+set mirror_tap_every 1
+set mirror_legs {
+    SIN 60 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16
+    SHIFT 2 SINKREF 1
+}
 
 # Mirror cascodes
-# One cascode unit sits on each mirror unit's leg, with the leg's gate and output.
-set cascode_unit {w 1 l 1}
+# Each leg's cascode is split into units of the same width per mirror unit,
+# named by the leg that it sits on, with its gate and drain.
+set cascode_unit {w 9 l 0.75}
 set cascode_rows 4
-set cascode_columns 56
-set cascode_tap_every 10
+set cascode_columns 53
+set cascode_tap_every 8
 set cascode_legs {
-    MS {PCASM MIN} SAB {PCASM ICH} SBB {PCASM ISK}
-    SA0 {PC0 ICH} SA1 {PC1 ICH} SA2 {PC2 ICH} SA3 {PC3 ICH} SA4 {PC4 ICH}
-    SB0 {PC0 ISK} SB1 {PC1 ISK} SB2 {PC2 ISK} SB3 {PC3 ISK} SB4 {PC4 ISK}
+    SIN {G MIN} SAB {G ICH} SBB {G ISK}
+    SA0 {G YA0} SA1 {G YA1} SA2 {G YA2} SA3 {G YA3} SA4 {G YA4}
+    SB0 {G YB0} SB1 {G YB1} SB2 {G YB2} SB3 {G YB3} SB4 {G YB4}
 }
 
 # Amplifier input pair and fold sinks
@@ -32,13 +36,19 @@ set sink_nets {S1 FOLD1 S2 FOLD2}
 # Each entry is w, l, gate, source and drain.
 set amplifier_pmos {
     {10 2 PB VDD TAIL} {2 2 X1 VDD LS1} {2 2 X1 VDD LS2} {2 0.5 PCAS LS1 X1} {2 0.5 PCAS LS2 STAGE1}
-    {6 2 STAGE1 VDD GATE} {2 3 PCASM VDD PCASM}
+    {6 2 STAGE1 VDD GATE}
 }
 set amplifier_nmos {
-    {2 0.5 NCAS FOLD1 X1} {2 0.5 NCAS FOLD2 STAGE1} {3 2 NB VSS GATE} {2 2 NB VSS PCASM}
+    {2 0.5 NCAS FOLD1 X1} {2 0.5 NCAS FOLD2 STAGE1} {3 2 NB VSS GATE}
+    {4 4 SINKREF VSS SINKREF} {1 4 SINKREF VSS G}
 }
 set follower {{10 1 GATE VS MIN}}
-set switch_size {inverter_p {0.84 0.15} inverter_n {0.42 0.15} pass_n {0.42 0.15} pass_p {0.42 0.35} pull_up {0.42 0.15}}
+set leg_switches {
+    {1 0.15 T0 YA0 ICH} {2 0.15 T1 YA1 ICH} {4 0.15 T2 YA2 ICH} {8 0.15 T3 YA3 ICH} {16 0.15 T4 YA4 ICH}
+    {1 0.15 T0 YB0 ISK} {2 0.15 T1 YB1 ISK} {4 0.15 T2 YB2 ISK} {8 0.15 T3 YB3 ISK} {16 0.15 T4 YB4 ISK}
+}
+set start_clamp {{1 1 MIN G MIN}}
+set level_shift {{2 5 MIN SHIFT VSS} {10 5 G SHIFT G}}
 
 # Resistors
 # Each entry is the kit's device, w, l and the two ends. Rs's units alternate with dummies at both ends.
@@ -51,7 +61,7 @@ set resistors {
 
 # Capacitors
 # Each entry is w, l, top plate and bottom plate.
-set capacitors {{21.9 21.9 ZC GATE} {21.9 21.9 ZC GATE} {22 22 PCASM VDD}}
+set capacitors {{21.9 21.9 ZC GATE} {21.9 21.9 ZC GATE}}
 
 set ports {VA FB VS ICH ISK T0 T1 T2 T3 T4 NB PB NCAS PCAS VDD VSS}
 set output build/layout/vfc_vic_core.gds
@@ -229,8 +239,8 @@ proc capacitor_place {name w l x y} {
 }
 
 # Describe one well or substrate tap as a row item
-proc tap {net} {
-    list 1.2 1.0 [list tap_place [expr {$net eq "VDD" ? "n" : "p"}]] [list [list $net 0 0 down tie]]
+proc tap {net kind} {
+    list 1.2 1.0 [list tap_place $kind] [list [list $net 0 0 down tie]]
 }
 
 proc tap_place {kind x y} {
@@ -239,8 +249,8 @@ proc tap_place {kind x y} {
     paint_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
-proc with_taps {net items} {
-    concat [list [tap $net]] $items [list [tap $net]]
+proc with_taps {net kind items} {
+    concat [list [tap $net $kind]] $items [list [tap $net $kind]]
 }
 
 # Open and close a guarded group of rows
@@ -306,6 +316,24 @@ proc centroid {rows columns legs} {
     return $grid
 }
 
+# Fill an array leg after leg
+proc in_order {rows columns legs} {
+    set cells {}
+    foreach {leg count} $legs {
+        set cells [concat $cells [lrepeat $count $leg]]
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        set cells_of_row [lrange $cells [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+        lappend grid [concat $cells_of_row [lrepeat [expr {$columns - [llength $cells_of_row]}] ""]]
+    }
+    return $grid
+}
+
+proc cascode_counts {} {
+    global mirror_legs cascode_legs
+    dict filter $mirror_legs key {*}[dict keys $cascode_legs]
+}
+
 # Build an array of unit rows with a dummy ring
 # Taps every few columns keep each device within 15 um of its well tie.
 proc unit_array {name device unit grid body netlist tap_every} {
@@ -323,7 +351,7 @@ proc unit_array {name device unit grid body netlist tap_every} {
                 set nets [{*}$netlist $leg]
             }
             if {[llength $items] % ($tap_every + 1) == $tap_every} {
-                lappend items [tap $body]
+                lappend items [tap $body n]
             }
             lappend items [transistor ${name}_$index $device $w $l {*}$nets]
             incr index
@@ -333,7 +361,7 @@ proc unit_array {name device unit grid body netlist tap_every} {
 }
 
 proc mirror_nets {leg} {
-    list MIN VDD $leg
+    list G VDD $leg
 }
 
 proc cascode_nets {leg} {
@@ -390,23 +418,20 @@ foreach leg [concat [list ""] $sink_pattern [list ""]] {
     set nets [expr {$leg eq "" ? {VSS VSS VSS} : [sink_nets_of $leg]}]
     lappend items [transistor sink_[llength $items] nfet_01v8 [dict get $sink_unit w] [dict get $sink_unit l] {*}$nets]
 }
-row [with_taps VSS $items]
+row [with_taps VSS p $items]
 set items {}
 foreach device $amplifier_nmos {
     lappend items [transistor nmos_[llength $items] nfet_01v8 {*}$device]
 }
-foreach bit {0 1 2 3 4} {
-    lassign [dict get $switch_size inverter_n] w l
-    lappend items [transistor inverter_n$bit nfet_01v8 $w $l T$bit VSS T${bit}_B]
-    lassign [dict get $switch_size pass_n] w l
-    lappend items [transistor pass_n$bit nfet_01v8 $w $l T$bit PC$bit PCASM]
-}
-row [with_taps VSS $items]
+row [with_taps VSS p $items]
 set items {}
 foreach device $follower {
     lappend items [transistor follower_[llength $items] nfet_01v8_lvt {*}$device]
 }
-row [with_taps VSS $items]
+foreach device $leg_switches {
+    lappend items [transistor switch_[llength $items] nfet_01v8_lvt {*}$device]
+}
+row [with_taps VSS p $items]
 group_close psub
 
 # Amplifier PMOS
@@ -418,38 +443,42 @@ foreach pattern $pair_pattern {
         set nets [expr {$leg eq "" ? {VDD VDD VDD} : [pattern_nets $pair_nets TAIL $leg]}]
         lappend items [transistor pair_[incr pair_index] pfet_01v8_lvt [dict get $pair_unit w] [dict get $pair_unit l] {*}$nets]
     }
-    row [with_taps VDD $items]
+    row [with_taps VDD n $items]
 }
 set items {}
 foreach device $amplifier_pmos {
     lappend items [transistor pmos_[llength $items] pfet_01v8_lvt {*}$device]
 }
-foreach bit {0 1 2 3 4} {
-    lassign [dict get $switch_size pass_p] w l
-    lappend items [transistor pass_p$bit pfet_01v8_lvt $w $l T${bit}_B PC$bit PCASM]
-}
-row [with_taps VDD $items]
+row [with_taps VDD n $items]
 group_close nwell
 set amplifier_top $cursor
 set amplifier_right $right
 
-# Leg switch PMOS
-puts "vfc_vic_core: switch pmos"
+# Mirror start-up clamp
+puts "vfc_vic_core: start-up clamp"
 group_open VDD
 set items {}
-foreach bit {0 1 2 3 4} {
-    lassign [dict get $switch_size inverter_p] w l
-    lappend items [transistor inverter_p$bit pfet_01v8 $w $l T$bit VDD T${bit}_B]
-    lassign [dict get $switch_size pull_up] w l
-    lappend items [transistor pull_up$bit pfet_01v8 $w $l T$bit VDD PC$bit]
+foreach device $start_clamp {
+    lappend items [transistor clamp_[llength $items] pfet_01v8 {*}$device]
 }
-row [with_taps VDD $items]
+row [with_taps VDD n $items]
+group_close nwell
+
+# Mirror level shift
+# Its devices' bodies sit on SHIFT, so they get a well of their own.
+puts "vfc_vic_core: level shift"
+group_open SHIFT
+set items {}
+foreach device $level_shift {
+    lappend items [transistor shift_[llength $items] pfet_01v8_lvt {*}$device]
+}
+row [with_taps SHIFT n $items]
 group_close nwell
 
 # Mirror cascodes
 puts "vfc_vic_core: mirror cascodes"
 group_open VDD
-unit_array cascode pfet_01v8_lvt $cascode_unit [centroid $cascode_rows $cascode_columns $mirror_legs] VDD cascode_nets $cascode_tap_every
+unit_array cascode pfet_01v8_lvt $cascode_unit [in_order $cascode_rows $cascode_columns [cascode_counts]] VDD cascode_nets $cascode_tap_every
 group_close nwell
 
 # Mirror units
