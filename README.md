@@ -101,10 +101,11 @@ make all cal CORNER=tt
 | cal | the trim search on the whole converter at CORNER |
 | logic | the co-simulation libraries and the logic's Icarus benches |
 | test | the logic's Icarus benches and the pytest cases |
+| core | the drawn core's layout and its picture, see doc/vfc_vic_core.md |
 | signoff | every check of signoff/bunvic.toml at every corner |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.71 V, -20 C) and ff_hot (ff devices, resistors and capacitors low, 1.89 V, 105 C).
 
 ## What is not built yet
 
-The drawn core, the Verilog-A model, the mismatch run, the logic's bench around the model, the OpenROAD flow, the planted faults and the datasheet are not built yet. The make targets core, model and datasheet do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason.
+The Verilog-A model, the mismatch run, the logic's bench around the model, the OpenROAD flow, the planted circuit and logic faults and the datasheet are not built yet. The make targets model and datasheet do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. The converter's own benches still simulate the core's schematic, while signoff/vfc_vic_core.toml signs off its drawn layout.

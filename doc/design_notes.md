@@ -93,3 +93,19 @@ The power bench runs one 10 us transient of the whole converter. Its run took 7.
 ## Start-up from zero input current is slow
 
 The mirror gate carries about 90 pF of unit gates, and at 0.1 V input the signal current moves it only slowly. The start-up bench's new case selects the input, which rises from 0 to 0.1 V after the supply, and gave no output edge within 20 us at tt (startup bench, tt, schematic). The cases at 1.2 V gave first edges of 0.26 to 8.4 us, against 1.4 us or less with the first mirror. A regular-threshold clamp from G to MIN (XCL) pulls G down while MIN is far below it, but the shift's own sink of a quarter unit cannot move the gate at 1.25 uA. This is still open.
+
+## Drawn widths of the passives
+
+Magic draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and cap_mim_m3_1 only up to 30 um on a side. The amplifier's zero resistor went from 1 um by 80 um to 0.69 um by 54.865 um, 26.37 kohm both at tt. Rs's res_high_po part went from one 2 um by 109 um bar to four units of 1.41 um by 18.22 um in series, 17.9 kohm, and its res_generic_po part to four units of 20.75 um, so the layout can interdigitate them. The whole Rs reads 19.95 kohm against 19.95 kohm before at 27 C, +0.09% at -20 C and -0.15% at 105 C, because the extra heads have no temperature coefficient (scratch op deck, tt, schematic). The Miller capacitor of 31 um square became two units of 21.9 um square, 1.2 um2 more area in all.
+
+## Vias without the kit's enclosure
+
+The first drawn core landed every via on a square of Magic's least contact size. Magic's full rules and the KLayout deck asked for 0.085 um of metal on two opposite sides of each cut and found 17,000 errors. Each landing is now longer along its wire than across it. Rounding both edges of a via to the grid had also left some via1 squares 0.255 um wide, in which Magic cuts no via, so LVS found Rs's units open. The script now snaps a via's centre first.
+
+## Phase margin lost in the core's wiring
+
+With the resistors and capacitors drawn between the amplifier's NMOS and PMOS groups, and every spine right of the mirror, the extracted core read 47.4 degrees at ff_hot and 1.6 V input against 75.4 on its schematic (loop bench on the core, ff_hot). The fold nodes carried 150 to 175 fF of wiring and the second stage's output 231 fF. The amplifier's NMOS and PMOS groups are now neighbours, and the nets that stay in them have their spines beside them. The extracted core then read 59.1 degrees with the first mirror and 62.8 degrees with the mirror of unit devices (loop bench on the core, ff_hot, extracted).
+
+## Latch-up taps and small metal in the arrays
+
+Magic's rules found mirror units further than 15 um from an n-tap inside the arrays, and the kit's unused lower gate contact of a short device under the least metal 1 area. Every mirror unit now has a tap beside it, the cascode rows a tap every eight units, the amplifier's rows a tap at each end, and the lower gate contact is widened.
