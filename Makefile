@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/bunvic.toml
 PYTHON ?= python3
 
-.PHONY: all setup test sim cal core check signoff clean
+.PHONY: all setup test sim cal core crossings check signoff clean
 
 all: logic test
 
@@ -35,6 +35,24 @@ core:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vfc_vic_core.tcl </dev/null
 	test -s build/layout/vfc_vic_core.gds
 	klayout -zz -r layout/vfc_vic_core_png.py -rd source=build/layout/vfc_vic_core.gds -rd target=doc/vfc_vic_core.png
+
+# Block benches at the crossings of the corners
+# Every run is kept, failures too, and the summary lists each bench's last lines.
+CROSSINGS := ff_cold ss_hot ff_hot_low sf fs ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := margin trim_dnl comparator loop
+
+crossings:
+	mkdir -p build/crossings
+	rm -f build/crossings/summary.txt
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "crossings: $$bench at $$corner"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner -j 2 > build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "$$bench $$corner exit $$?" >> build/crossings/summary.txt; \
+			grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log >> build/crossings/summary.txt; \
+		done; \
+	done
+	cat build/crossings/summary.txt
 
 # Every check of the specification
 signoff: logic

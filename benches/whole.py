@@ -15,6 +15,9 @@ from bunvic.errors import BunvicError  # noqa: E402
 SELECTS = ("in", "12", "03")
 NOMINAL_KHZ_PER_V = 600.0
 
+# Largest time step at which halving it moves the 720 kHz period less than 0.02%, from the convergence run
+TIME_STEP = 1e-9
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or gave no usable waveform."""
@@ -92,7 +95,8 @@ def source_lines(corner: Corner, code: int, vin: float, select: str) -> list[str
     return lines
 
 
-def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None) -> str:
+def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None,
+              step: float = TIME_STEP) -> str:
     """Type out one transient of the whole converter."""
     lines = [
         f"* whole converter, code {code}, input {vin} V, select {select}",
@@ -114,7 +118,7 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
         ".control",
         "set num_threads=1",
         "save v(fout)",
-        f"tran 2n {tstop:.4g}",
+        f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
         f"wrdata {wave} v(fout)",
         ".endc",
         ".end",
@@ -138,13 +142,14 @@ def run_deck(text: str, folder: Path, name: str) -> Path:
     return log
 
 
-def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10) -> float:
+def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10,
+                   step: float = TIME_STEP) -> float:
     """Period of the whole converter at one code, from a transient of about ten periods."""
     estimate = expected_period(vin, code)
     tstop = (periods + 1.5) * estimate * 1.3
-    tag = f"{select}_{vin:g}_{code}" + ("" if temp is None else f"_{temp:g}C")
+    tag = f"{select}_{vin:g}_{code}_{step * 1e9:g}ns" + ("" if temp is None else f"_{temp:g}C")
     wave = corner.folder / f"{tag}.fout"
-    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp), corner.folder, tag)
+    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step), corner.folder, tag)
     try:
         edges = file_edges(wave, corner.vdd / 2, "rising")
         return period(edges, skip=1)
