@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whole import ROOT, corner_from_environment, run_deck, SimulationError
+from whole import ROOT, core_lines, corner_from_environment, run_deck, SimulationError
 from bunvic.jitter import period_rms_pct, read_spectrum
 from bunvic.errors import BunvicError
 
@@ -125,8 +125,8 @@ def deck(corner, body: str) -> str:
 
     # Use the sparse solver, because KLU breaks .noise
     text = body.format(vdd="{vdd}", half=corner.vdd / 2, folder=corner.folder)
-    core = ROOT / "circuits" / "vfc_vic_core.spice"
-    return f"* jitter\n.include {corner.header}\n.include {corner.netlist}\n.include {core}\n.options sparse\n{text}"
+    core = "\n".join(core_lines(corner))
+    return f"* jitter\n.include {corner.header}\n.include {corner.netlist}\n{core}\n.options sparse\n{text}"
 
 
 def log_value(log: Path, name: str) -> float:

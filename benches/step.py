@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from whole import ROOT, corner_from_environment, expected_period, run_deck, SimulationError
+from whole import ROOT, corner_from_environment, expected_period, include_lines, run_deck, SimulationError, TIME_STEP
 from bunvic.measure import file_edges
 from bunvic.search import count_from_period, above_target, COUNT_TARGET, COUNT_SCALE
 from bunvic.waveform import read_wrdata
@@ -33,10 +33,7 @@ def deck_text(corner, code: int, bit: int, tstop: float, folder) -> str:
         raise SimulationError(f"{library} is missing; run make logic first")
     vdd = corner.vdd
     return f"""* one search step from code {code}, bit {bit} under trial
-.include {corner.header}
-.include {corner.netlist}
-.include {ROOT / 'circuits' / 'vfc_vic_core.spice'}
-.include {ROOT / 'circuits' / 'vfc_top.spice'}
+{chr(10).join(include_lines(corner))}
 
 * supply, bench current and references
 VDD vdd 0 {{vdd}}
@@ -85,8 +82,8 @@ CFOUT fout 0 200f
 set num_threads=1
 set wr_vecnames
 save v(fout) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 5n {tstop:.6g}
-* Resample on the 5 ns output grid, because the logic's events repeat time points.
+tran {TIME_STEP:.4g} {tstop:.6g} 0 {TIME_STEP:.4g}
+* Resample on the output grid, because the logic's events repeat time points.
 linearize v(fout) v(t0) v(t1) v(t2) v(t3) v(t4)
 wrdata {folder}/step_{code}_{bit} v(fout) v(t0) v(t1) v(t2) v(t3) v(t4)
 .endc

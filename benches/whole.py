@@ -55,13 +55,20 @@ def expected_period(vin: float, code: int) -> float:
 
 
 def include_lines(corner: Corner) -> list[str]:
-    """The corner's models, the sign-off's cells and the levels above them."""
-    return [
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'circuits' / 'vfc_vic_core.spice'}",
-        f".include {ROOT / 'circuits' / 'vfc_top.spice'}",
-    ]
+    """The corner's models, the sign-off's cells and the levels above them.
+
+    The sign-off's netlist holds the extracted core once the core has a layout,
+    and then its schematic must stay out.
+    """
+    return [f".include {corner.header}", f".include {corner.netlist}", *core_lines(corner),
+            f".include {ROOT / 'circuits' / 'vfc_top.spice'}"]
+
+
+def core_lines(corner: Corner) -> list[str]:
+    """The core's schematic, unless the sign-off's netlist holds its extraction."""
+    if "vfc_vic_core" in subcircuit_ports(corner.netlist):
+        return []
+    return [f".include {ROOT / 'circuits' / 'vfc_vic_core.spice'}"]
 
 
 def source_lines(corner: Corner, code: int, vin: float, select: str) -> list[str]:
