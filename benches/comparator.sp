@@ -40,7 +40,7 @@ VRAMP ramp 0 PWL(0 {ramp_low} {slow_start} {ramp_low}
 RSOURCE ramp inp 1k
 
 * cells
-XBIAS nb pb ncas pcas pcasm vdd 0 vfc_bias
+XBIAS nb pb ncas pcas vdd 0 vfc_bias
 XLADDER vref12 vh vl vdd 0 vfc_ladder
 XHIGH inp vh outh pb vddh 0 vfc_comp
 XLOW inp vl outl pb vddl 0 vfc_comp

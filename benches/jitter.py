@@ -29,7 +29,10 @@ RR12 r12s vref12 100
 VR03 r03s 0 0.3
 RR03 r03s vref03 100
 VIN vin 0 0
-XBIAS nb pb ncas pcas pcasm vdd 0 vfc_bias
+XBIAS nb pb ncas pcas vdd 0 vfc_bias
+XNPM pcasm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNPM2 pcasm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPPM pcasm pcasm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
 
 COMPARATORS = FRONT + """

@@ -22,7 +22,10 @@ VT3 t3 0 0
 VT4 t4 0 {vdd}
 
 * converter front end with its wire loads
-XBIAS nb pb ncas pcas pcasm vdd 0 vfc_bias
+XBIAS nb pb ncas pcas vdd 0 vfc_bias
+XNPM pcasm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNPM2 pcasm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPPM pcasm pcasm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
 XDIV muxout va 0 vfc_divider
 XOTA va x gate nb pb ncas pcas vdd 0 vfc_ota

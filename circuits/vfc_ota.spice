@@ -2,37 +2,50 @@
 
 .subckt vfc_ota INP INN OUT NB PB NCAS PCAS VDD VSS
 
-* tail, 10 uA
-XTAIL TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L = 5 from PB, 10 uA
+* tail, 10 uA, cascoded
+* Cascode the tail to hold its current against the supply and against the input's common mode.
+XTAIL1 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ five PB units, 10 uA
+XTAIL2 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
+XTAIL3 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
+XTAIL4 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
+XTAIL5 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
+XTC TAIL PCAS TAILC VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L = 20, Vdsat near 0.1 V
 
 * input pair
-* PMOS input works down to 25 mV common mode, 20 um2 each for about 2.4 mV of offset
-XM1 FOLD1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 FOLD2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 800 um2 each for 0.39 mV of threshold sigma, so the pair takes 0.55 mV of the 0.8 mV offset budget.
+* W/L = 50 keeps it near weak inversion, where its gm outweighs the fold sinks' and loads'.
+XM1 FOLD1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+XM2 FOLD2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 
 * fold sinks, 7.5 uA each
-XS1 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L = 1.5 from NB, 7.5 uA
-XS2 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XS1
+* Three NB units each, 120 um2 at 0.2 V of overdrive, so each refers about half its threshold error to the input.
+XSA1 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three NB units, 7.5 uA
+XSA2 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSA1
+XSA3 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSA1
+XSB1 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSA1 to XSA3
+XSB2 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSB1
+XSB3 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSB1
 
 * NMOS cascodes, 2.5 uA each
-XC1 X1 NCAS FOLD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L = 4 keeps the fold nodes near 0.25 V
-XC2 STAGE1 NCAS FOLD2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XC1
+XC1 X1 NCAS FOLD1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the fold nodes sit near 0.4 V
+XC2 STAGE1 NCAS FOLD2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XC1
 
-* wide-swing PMOS load
-XL1 LS1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance
-XL2 LS2 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL1
-XL3 X1 PCAS LS1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short cascode, small gate load
-XL4 STAGE1 PCAS LS2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL3
+* PMOS mirror load
+* Use long devices alone, without cascodes. Their output resistance already gives the first stage
+* about 60 dB.
+XL1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.25 V of overdrive keeps its offset share near 0.25 mV, and its small gate keeps the mirror pole near 6 MHz
+XL2 STAGE1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XL1
 
 * second stage, 7.5 uA
-* three times the load device, so the stage balances with no systematic offset
-XP2 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ W/L = 1.5 from NB, 7.5 uA
+XP2 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short for gm, so the second pole stays past 10 MHz, and its Vsg leaves XL2 0.1 V past Vdsat
+XN21 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three NB units, 7.5 uA
+XN22 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XN21
+XN23 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XN21
 
 * Miller compensation
 * 2 pF and a 26 kohm zero resistor, which puts the zero into the left half-plane
 * ahead of the follower pole at 20 uA and 105 C
-XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=1 l=80 $ about 26 kohm
+XRZ STAGE1 ZC VSS sky130_fd_pr__res_high_po w=1.41 l=112 $ about 26 kohm, at a drawable width
 XCC ZC OUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF
 
 .ends vfc_ota

@@ -3,7 +3,13 @@
 .subckt vfc_top VIN VREF12 VREF03 NB SEL_IN SEL_12 SEL_03 T0 T1 T2 T3 T4 FOUT VDD VSS
 
 * bias
-XBIAS NB PB NCAS PCAS PCASM VDD VSS vfc_bias
+XBIAS NB PB NCAS PCAS VDD VSS vfc_bias
+
+* trimmed mirror cascode bias, 5 uA out of a weak diode
+* The bias block no longer makes this net. Feed it here until the mirror makes its own.
+XNPM PCASM NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NB unit, 2.5 uA
+XNPM2 PCASM NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNPM
+XPPM PCASM PCASM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L = 2/3 puts PCASM about 0.98 V below VDD
 
 * input selection and scaling
 XMUX VIN VREF12 VREF03 SEL_IN SEL_12 SEL_03 MUXOUT VDD VSS vfc_mux

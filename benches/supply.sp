@@ -1,0 +1,114 @@
+* Supply rejection of the converter current
+
+* supply with its disturbance, bench current and references
+VDD vdd 0 dc {vdd} ac 1
+IB 0 nb 10u
+RB nb 0 20Meg
+VR12 r12s 0 1.2
+RR12 r12s vref12 100
+VR03 r03s 0 0.3
+RR03 r03s vref03 100
+VIN vins 0 1.2
+RIN vins vin 1k
+
+* select the input, code 16
+* The select and trim levels come from logic on the same supply, so they carry its disturbance.
+RSIN vdd sel_in 1k
+RS12 sel_12 0 1k
+RS03 sel_03 0 1k
+RT0 t0 0 1k
+RT1 t1 0 1k
+RT2 t2 0 1k
+RT3 t3 0 1k
+RT4 vdd t4 1k
+
+* converter front end with its wire loads
+XBIAS nb pb ncas pcas vdd 0 vfc_bias
+XNPM pcasm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNPM2 pcasm nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPPM pcasm pcasm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
+XDIV muxout va 0 vfc_divider
+XOTA va vs gate nb pb ncas pcas vdd 0 vfc_ota
+XFOL gate min vs 0 vfc_follower
+VSENSE vs vrs 0
+XRS vrs 0 vfc_rs
+XMIR min ich isk t0 t1 t2 t3 t4 pcasm vdd 0 vfc_mirror
+CWMUX muxout 0 20f
+CWVA va 0 15f
+CWVS vs 0 30f
+CWGATE gate 0 15f
+CWMIN min 0 40f
+
+* ramp node held at mid-swing, both paths to their dumps
+* The high steering levels carry the supply's disturbance, as the latch's drivers would.
+XRAMP ich isk vcap chg chg_b dis dis_b vdd 0 vfc_ramp
+VCHG chg 0 dc 0
+VCHGB chg_b 0 dc {vdd} ac 1
+VDIS dis 0 dc 0
+VDISB dis_b 0 dc {vdd} ac 1
+VHOLD vcap 0 0.5
+
+* thresholds on their own inputs
+XLAD vref12 vh vl vdd 0 vfc_ladder
+VCH inh 0 0.7
+VCL inl 0 0.3
+XCMPH inh vh outh pb vdd 0 vfc_comp
+XCMPL inl vl outl pb vdd 0 vfc_comp
+
+.control
+set num_threads=1
+save all
+
+* Take the rejection from VDD to the current through Rs, written as the voltage that the current
+* would put across a 20 kohm Rs, so 0 dB means the current follows the supply one for one.
+echo "progress: supply to current at 1.2 V input"
+ac dec 20 1k 100Meg
+let rejection = -db(i(vsense)*20e3)
+meas ac psrr_db find rejection at=1e6 > /dev/null
+meas ac psrr_100k_db find rejection at=1e5 > /dev/null
+meas ac psrr_10k_db find rejection at=1e4 > /dev/null
+echo "psrr_db = $&psrr_db"
+echo "psrr_100k_db = $&psrr_100k_db"
+echo "psrr_10k_db = $&psrr_10k_db"
+
+* static estimate of the frequency against the supply
+* f = 1/(C (VH - VL) (1/Icharge + 1/Idischarge)) from operating points at each supply end, with the
+* capacitor's value dropping out of the ratio. The loop delay's change is left out.
+foreach level 1.71 1.89
+  echo "progress: operating points at $level V"
+  alter VDD dc = $level
+
+  * charging current, then discharging current
+  alter VCHG dc = $level
+  alter VCHGB dc = 0
+  alter VDIS dc = 0
+  alter VDISB dc = $level
+  op
+  let charge_current = abs(i(vhold))
+  set charge = "$&charge_current"
+  alter VCHG dc = 0
+  alter VCHGB dc = $level
+  alter VDIS dc = $level
+  alter VDISB dc = 0
+  op
+  let discharge_current = abs(i(vhold))
+  set discharge = "$&discharge_current"
+
+  * thresholds at each comparator's trip
+  let half = $level/2
+  set half = "$&half"
+  dc VCH 0.65 0.75 0.1m
+  meas dc trip_high when v(outh)=$half cross=1 > /dev/null
+  set high = "$&trip_high"
+  dc VCL 0.25 0.35 0.1m
+  meas dc trip_low when v(outl)=$half cross=1 > /dev/null
+  let estimate = 1/(($high - $&trip_low)*(1/$charge + 1/$discharge))
+  set estimate_$level = "$&estimate"
+end
+
+let f_change = 100*($estimate_1.89/$estimate_1.71 - 1)
+echo "f_supply_pct = $&f_change"
+echo "progress: done"
+.endc
+.end
