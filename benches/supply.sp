@@ -98,10 +98,10 @@ foreach level 1.71 1.89
   * thresholds at each comparator's trip
   let half = $level/2
   set half = "$&half"
-  dc VCH 0.65 0.75 0.1m
+  dc VCH 0.68 0.72 0.2m
   meas dc trip_high when v(outh)=$half cross=1 > /dev/null
   set high = "$&trip_high"
-  dc VCL 0.25 0.35 0.1m
+  dc VCL 0.28 0.32 0.2m
   meas dc trip_low when v(outl)=$half cross=1 > /dev/null
   let estimate = 1/(($high - $&trip_low)*(1/$charge + 1/$discharge))
   set estimate_$level = "$&estimate"

@@ -55,3 +55,70 @@ Each bench's wall time at tt in one `signoff run` of .ci/run on a clean clone, o
 | loop, each input | 2 |
 
 The three corners take about 55 CPU minutes in all. The whole sign-off took 8 minutes on eight cores, so a run on two cores takes about half an hour beyond the builds, which is at the plan's limit. Linearity and step dominate. Once the model exists, the search runs on it and the transistors simulate only the chosen code and its neighbours.
+
+## Bias mirrors off their references
+
+The first bias block mirrored NB and PB with devices of different widths and lengths, and its copies ran at drain voltages 150 to 565 mV from their references' on the knee of their curves. The fold sinks carried 6.7 uA against 7.5, and the cascode branches 1.6 uA against 2.5. Every NB copy is now built from one NMOS unit (W = 4 um, L = 10 um, 2.5 uA) and every PB copy from one PMOS unit (W = 12 um, L = 4 um, 2 uA), repeated as separate instances, so the narrow-width and short-channel threshold shifts cancel in each ratio. The amplifier's tail is cascoded on PCAS. The bias currents at 0.85 V input (operating points, schematic) are in the table.
+
+| Branch | Design | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| PB reference, 4 NB units | 10 uA | 10.09 | 10.04 | 10.13 |
+| PCAS, 2 NB units | 5 uA | 5.02 | 4.99 | 5.04 |
+| NCAS, 3 PB units | 6 uA | 6.09 | 5.99 | 6.18 |
+| amplifier tail, 5 PB units | 10 uA | 9.72 | 9.50 | 9.94 |
+| each fold sink, 3 NB units | 7.5 uA | 7.40 | 7.38 | 7.43 |
+| second stage, 3 NB units | 7.5 uA | 7.51 | 7.51 | 7.50 |
+| comparator H tail at its trip, 13 PB units | 26 uA | 25.93 | 24.53 | 26.61 |
+| comparator L tail at its trip, 13 PB units | 26 uA | 26.34 | 25.81 | 26.87 |
+
+Comparator H's tail is 5.6% low at ss_cold, because the 0.7 V trip leaves it only 0.19 V.
+
+## Amplifier load cascodes in triode at ff_hot
+
+The wide-swing PMOS load kept its cascodes 50 mV past Vdsat at tt but went 115 to 160 mV into triode at ff_hot, for every PCAS diode that was tried. The load devices' overdrive rises at 105 C while the short cascode's falls, so no single diode tracks both. The load is now a plain mirror of long devices (W = 5 um, L = 5 um), whose output resistance still gives the loop 80 dB or more of DC gain, and PCAS biases the tail cascode instead.
+
+## Second stage pole after the offset resizing
+
+With 800 um2 input devices and a second-stage device as long as the loads (W = 24 um, L = 12 um), the loop read 8.6 to 47 degrees (loop bench, schematic, every corner). The long device's 1.6 pF gate sat on the Miller node and its gm was only 47 uS, which pulled the second pole down to about 3.5 MHz, under the crossover. The second stage is now W = 6 um, L = 1 um. The loop reads 80.0 degrees at tt, 90.7 at ss_cold and 70.0 at ff_hot, worst of 0.1, 0.85 and 1.6 V (loop bench, schematic).
+
+## Mismatch of the amplifier and comparators
+
+Each sigma below comes from 30 static operating points at tt with MC_MM_SWITCH=1 and .option seed=1 to 30 (schematic). The amplifier's offset is V(VS) minus VA at VA = 0.3 V with the follower and Rs closed around it. Each threshold is the comparator's trip against an ideal tap, found by a DC sweep of its input.
+
+| Source | Sigma | Budget |
+|---|---|---|
+| amplifier offset at VA = 0.3 V | 0.70 mV | 0.8 mV |
+| comparator H threshold | 4.2 mV | 1.5 mV |
+| comparator L threshold | 4.8 mV | 1.5 mV |
+
+The amplifier's input pair is 800 um2 a side at W/L = 50, the fold sinks are three NB units a side and the loads 25 um2 at 0.25 V of overdrive.
+
+The comparators miss their budget. With 200 um2 input devices and 96 um2 mirror loads at 24 uA of tail the thresholds reached 1.3 mV, but the delay was 58 to 61 ns (comparator bench, tt). Node X starts each crossing near VSS and must rise about 0.45 V to the gain stage's trip, and the larger devices put about 0.5 pF on it. The power bench leaves room for only about 10 uA more in both comparators, so the tail cannot buy the delay back. The comparators now hold 80 um2 input devices and 6 um2 mirror loads at 26 uA of tail, the largest area that keeps the delay at 11.9 ns or less. Reaching 1.5 mV needs node X held near its trip between crossings, for example by a clamp or a low-gain preamplifier ahead of the mirror stage.
+
+## Comparator delay and supply power
+
+The comparator bench reads a worst delay of 11.01 ns at tt, 11.90 ns at ss_cold and 10.26 ns at ff_hot (schematic, each at -20, 27 and 105 C). The power bench reads 333.4 uW at tt (schematic).
+
+## Supply rejection
+
+The supply bench drives VDD with an AC source and reads the current through Rs at 1.2 V input, as the voltage it would put across 20 kohm. The select and steering levels carry the disturbance too, as they would from logic on the same supply. The 40 dB goal is not met yet. The first row below is the resized circuit as committed, and the other two are attempts on it.
+
+| Run | Change | psrr_db at 1 MHz, tt | Result |
+|---|---|---|---|
+| resized circuit | input pair's body on VDD | 0.95 dB (15.6 dB at 100 kHz) | VA follows VDD at 82% at 1 MHz through the 800 um2 pair's gate-body capacitance, because the divider leaves VA at about 225 kohm |
+| attempt 1 | input pair's body on NCAS | 14.1 dB (34.5 dB at 100 kHz) | the pair loses body effect and drops 55 mV into triode at ff_hot and 0.1 V input, so the change was taken back |
+| attempt 2 | attempt 1 with wider NB units and NCAS 0.1 V lower, to make room for the pair | not run | the fold sinks and the pair then keep only 34 to 48 mV of margin at ff_hot, so the change cannot stand |
+
+With the body on NCAS the remaining path is the PMOS second stage. STAGE1 follows VDD, and at 1 MHz the Miller capacitor carries the disturbance to the follower's gate, which moves 28% of VDD while the loop gain is only about 4. The next attempt is to return the Miller capacitor to the fold node instead of STAGE1, so that it feeds back through a node referred to VSS, and to give the input pair a well that VDD does not drive. The committed circuit keeps the body on VDD.
+
+## Supply bench operating points at ss_cold
+
+The first supply bench swept each comparator's input over 100 mV in 0.1 mV steps at each supply end. At ss_cold every point needed gmin stepping, and the bench ran more than 12 minutes without finishing. The sweeps now cover 40 mV in 0.2 mV steps, and the bench takes about four minutes at ss_cold and ff_hot.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| psrr_db, 1 MHz | 0.95 dB | 1.76 dB | 0.16 dB |
+| psrr_100k_db | 15.6 dB | 15.4 dB | 15.9 dB |
+| f_supply_pct, 1.71 to 1.89 V, static estimate | 0.037% | 0.027% | 0.086% |
+
+These come from the supply bench on the schematic as committed.
