@@ -29,7 +29,7 @@ RR12 r12s vref12 100
 VR03 r03s 0 0.3
 RR03 r03s vref03 100
 VIN vin 0 0
-XBIAS nb pb ncas pcas pcasm vdd 0 vfc_bias
+XBIAS nb pb ncas pcas vdd 0 vfc_bias
 """
 
 COMPARATORS = FRONT + """

@@ -3,7 +3,7 @@
 .subckt vfc_top VIN VREF12 VREF03 NB SEL_IN SEL_12 SEL_03 T0 T1 T2 T3 T4 FOUT VDD VSS
 
 * bias
-XBIAS NB PB NCAS PCAS PCASM VDD VSS vfc_bias
+XBIAS NB PB NCAS PCAS VDD VSS vfc_bias
 
 * input selection and scaling
 XMUX VIN VREF12 VREF03 SEL_IN SEL_12 SEL_03 MUXOUT VDD VSS vfc_mux
