@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whole import ROOT, core_lines, corner_from_environment, run_deck, SimulationError
+from whole import core_lines, corner_from_environment, run_deck, SimulationError
 from bunvic.jitter import period_rms_pct, read_spectrum
 from bunvic.errors import BunvicError
 

@@ -1,14 +1,17 @@
 """Linearity bench."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from whole import corner_from_environment, measure_period, SimulationError
-from bunvic.search import search
+from selection import select_code, WORKERS
+from bunvic.errors import BunvicError
 from bunvic.measure import linearity
 
 INPUTS = np.linspace(0.1, 1.6, 9)
+POINT_PERIODS = 3
 
 
 def main() -> int:
@@ -17,22 +20,22 @@ def main() -> int:
 
     try:
         # Select the code as the logic would
-        result = search(lambda code: measure_period(corner, code, 1.2))
-        print(f"linearity: code {result.code} selected", flush=True)
+        selection = select_code(corner, report=lambda text: print(f"linearity: {text}", flush=True))
+        print(f"linearity: code {selection.code} selected", flush=True)
 
-        # Convert nine inputs at that code
-        frequencies = []
-        for vin in INPUTS:
-            value = 1.0 / measure_period(corner, result.code, float(vin), select="in", periods=4)
-            frequencies.append(value)
-            print(f"linearity: {vin:.4f} V gives {value * 1e-3:.3f} kHz", flush=True)
-    except SimulationError as problem:
+        # Convert nine inputs at that code, side by side
+        with ThreadPoolExecutor(WORKERS) as pool:
+            periods = list(pool.map(lambda vin: measure_period(corner, selection.code, float(vin), select="in", periods=POINT_PERIODS), INPUTS))
+        frequencies = [1.0 / period for period in periods]
+        for vin, period in zip(INPUTS, periods):
+            print(f"linearity: {vin:.4f} V gives {1e-3 / period:.3f} kHz", flush=True)
+    except (SimulationError, BunvicError) as problem:
         print(f"linearity: {problem}", file=sys.stderr)
         return 1
 
     # Fit and report
     fit = linearity(INPUTS, frequencies)
-    print(f"code = {result.code}")
+    print(f"code = {selection.code}")
     print(f"gain_khz_per_v = {fit.slope * 1e-3:.3f}")
     print(f"err_max_pct = {fit.err_max_pct:.4f}")
     return 0

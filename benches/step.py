@@ -1,6 +1,7 @@
 """One search step on transistors."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -102,29 +103,37 @@ def code_at(path, time: float, vdd: float) -> int:
     return code
 
 
+def run_preset(corner, code: int, bit: int) -> tuple[int, int, int]:
+    """Count, applied code and next code of one step from a preset code."""
+    tstop = SETTLE + 11.0 * expected_period(1.2, code) * 1.3 + 1e-6
+    run_deck(deck_text(corner, code, bit, tstop, corner.folder), corner.folder, f"step_{code}_{bit}")
+    wave = corner.folder / f"step_{code}_{bit}"
+
+    # Count eight periods from the first edge after the wait
+    edges = file_edges(wave, corner.vdd / 2, "rising", vector="v(fout)")
+    edges = edges[edges > RESET_RELEASE + SETTLE]
+    if edges.size < 10:
+        raise SimulationError(f"only {edges.size} edges after the wait from code {code}")
+    count = count_from_period((edges[8] - edges[0]) / 8)
+    applied = code_at(wave, edges[0] + 0.5e-6, corner.vdd)
+    after = code_at(wave, edges[9] + 0.2e-6, corner.vdd)
+    return count, applied, after
+
+
 def main() -> int:
     corner = corner_from_environment()
     print(f"step: one search step from preset codes, corner {corner.name}", flush=True)
     wrong = 0
 
-    for code, bit in PRESETS:
-        tstop = SETTLE + 11.0 * expected_period(1.2, code) * 1.3 + 1e-6
-        try:
-            run_deck(deck_text(corner, code, bit, tstop, corner.folder), corner.folder, f"step_{code}_{bit}")
-            wave = corner.folder / f"step_{code}_{bit}"
+    # Run both presets side by side
+    try:
+        with ThreadPoolExecutor(len(PRESETS)) as pool:
+            outcomes = list(pool.map(lambda preset: run_preset(corner, *preset), PRESETS))
+    except (SimulationError, BunvicError) as problem:
+        print(f"step: {problem}", file=sys.stderr)
+        return 1
 
-            # Count eight periods from the first edge after the wait
-            edges = file_edges(wave, corner.vdd / 2, "rising", vector="v(fout)")
-            edges = edges[edges > RESET_RELEASE + SETTLE]
-            if edges.size < 10:
-                raise SimulationError(f"only {edges.size} edges after the wait from code {code}")
-            count = count_from_period((edges[8] - edges[0]) / 8)
-            applied = code_at(wave, edges[0] + 0.5e-6, corner.vdd)
-            after = code_at(wave, edges[9] + 0.2e-6, corner.vdd)
-        except (SimulationError, BunvicError) as problem:
-            print(f"step: {problem}", file=sys.stderr)
-            return 1
-
+    for (code, bit), (count, applied, after) in zip(PRESETS, outcomes):
         # Judge the decision against the transistors' own count
         expected = next_code(code, bit, above_target(count))
         clear = abs(COUNT_SCALE * count - COUNT_TARGET) > COUNT_SCALE

@@ -2,33 +2,33 @@
 
 import sys
 
-from whole import corner_from_environment, measure_period, SimulationError
-from bunvic.search import search, TARGET_HZ
+from whole import corner_from_environment, SimulationError
+from selection import select_code
+from bunvic.errors import BunvicError
+from bunvic.search import count_from_period, TARGET_HZ
+
+UNTRIMMED_CODE = 16
 
 
 def main() -> int:
     corner = corner_from_environment()
     print(f"trim: search at 1.2 V, corner {corner.name}", flush=True)
 
-    # Run the logic's search on transistors
-    def period_of_code(code: int) -> float:
-        value = measure_period(corner, code, 1.2)
-        print(f"trim: code {code:2d} gives {1e-3 / value:.2f} kHz", flush=True)
-        return value
-
+    # Select the code and measure the untrimmed one beside it
     try:
-        result = search(period_of_code)
-    except SimulationError as problem:
+        selection = select_code(corner, extra_codes=(UNTRIMMED_CODE,), report=lambda text: print(f"trim: {text}", flush=True))
+    except (SimulationError, BunvicError) as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
 
     # Report the kept code
-    kept = next(step for step in result.steps if step.code == result.code)
-    untrimmed = result.steps[0]
-    print(f"code = {result.code}")
-    print(f"count = {result.count}")
-    print(f"f_1v2_khz = {1e-3 / kept.period:.3f}")
-    print(f"err_untrimmed_pct = {100.0 * (1.0 / untrimmed.period / TARGET_HZ - 1.0):.3f}")
+    model_error = 100.0 * (selection.model_period / selection.periods[selection.model_code] - 1.0)
+    print(f"code = {selection.code}")
+    print(f"model_code = {selection.model_code}")
+    print(f"count = {count_from_period(selection.period)}")
+    print(f"model_error_pct = {model_error:.3f}")
+    print(f"f_1v2_khz = {1e-3 / selection.period:.3f}")
+    print(f"err_untrimmed_pct = {100.0 * (1.0 / selection.periods[UNTRIMMED_CODE] / TARGET_HZ - 1.0):.3f}")
     return 0
 
 
