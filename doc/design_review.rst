@@ -82,3 +82,126 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - medium
      - Rs holds 10% res_generic_po, and its share is never below 5%.
      - circuits/vfc_rs.spice, drift bench
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by simulation at every corner and at the crossings, with 30 mismatch samples at each corner. Cases S1 to S14 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 2 ns time step read the 720 kHz period 0.37% short.
+     - high
+     - Every whole-circuit transient takes 1 ns, where halving the step moves the period by 0.0003%.
+     - convergence bench and the time_step row at tt, convergence runs in doc/design_notes.md
+   * - S2
+     - Mismatch pushed 9 to 11 of 30 parts past the trim's ends at ss_cold and ff_hot.
+     - high
+     - The mirror is built of identical W/L = 4/20 units, the amplifier's pair and fold sinks are larger, and each part's draws go through the transfer model to its code.
+     - mismatch bench, rows f_1v2_mismatch and f_1v2_mismatch_all at every corner
+   * - S3
+     - The mirror's input cascode was in triode at 0.1 V input.
+     - high
+     - A level shift made from the signal current holds the mirror gate above the input node.
+     - margin bench, row saturation_margin
+   * - S4
+     - The amplifier's load cascodes were in triode at ff_hot and fs.
+     - high
+     - The load is a long PMOS mirror without cascodes.
+     - margin bench, row saturation_margin
+   * - S5
+     - Bias copies ran at drains 150 to 565 mV from their references.
+     - medium
+     - Every copy is built of the reference's unit, at a matched drain voltage or cascoded.
+     - margin bench prints every bias current
+   * - S6
+     - Comparator H's tail had 15 mV of margin at its trip at ss_cold.
+     - medium
+     - The comparators were resized with their tails raised.
+     - margin bench at each comparator's trip
+   * - S7
+     - Trim legs sized by width weighed up to 98% heavy.
+     - medium
+     - Every leg is whole units of one device, K = (45 + code)/60.
+     - trim_dnl bench, row trim_dnl
+   * - S8
+     - Off trim legs leaked 7.4% of the output at ff_hot and 0.1 V.
+     - medium
+     - An NMOS switch below each leg's cascode blocks it.
+     - row offleg_leak
+   * - S9
+     - The ladder's wells sat on VDD and their junctions were missing.
+     - medium
+     - The wells are tied to VREF12 and their junctions are in the schematic.
+     - circuits/vfc_ladder.spice, supply bench
+   * - S10
+     - A count began on the edge that applied the code.
+     - medium
+     - Each step counts its eight periods from the edge after the applying edge.
+     - logic/tb_vfc_cal.sv checks every step, step bench
+   * - S11
+     - The current through Rs rejected the supply by 13 dB at 1 MHz.
+     - medium
+     - See doc/design_notes.md for the attempts.
+     - supply bench
+   * - S12
+     - The discharge sink is not cascoded.
+     - low
+     - It keeps its reason in the netlist, because VCAP leaves it 0.3 V at the bottom of the ramp.
+     - circuits/vfc_ramp.spice, mismatch bench's discharge ratio
+   * - S13
+     - The steering switches were described as dropping under 20 mV.
+     - low
+     - The comments now say that they act as followers, and the charge each step injects is in the notes.
+     - doc/design_notes.md
+   * - S14
+     - The input resistance of about 1.2 Mohm divides with the source.
+     - low
+     - The README gives the input resistance and the gain error per kohm of source.
+     - README
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - No cascode bias holds the mirror input at ff, 105 C and 1.25 uA.
+     - high
+     - The mirror gate sits on a level shift made inside the mirror from the signal current.
+     - margin bench at 0.1 V input, startup bench from zero input current
+   * - P2
+     - A 1 mV comparator is 12 ns slower.
+     - high
+     - The comparators' tails were raised until the delay is back within 13 ns.
+     - comparator bench and comparator_delay row, linearity bench, power bench
+   * - P3
+     - A 44.75-unit base leg cannot be built of whole units.
+     - medium
+     - 60 input units and 45-unit base legs.
+     - trim_dnl bench
+   * - P4
+     - CI time grows with separate units and smaller steps.
+     - high
+     - The trim, linearity and drift benches search on the transfer model fitted at their corner and simulate only its code and neighbours on transistors, side by side.
+     - bench CPU times in doc/design_notes.md
+   * - P5
+     - 451 counts raised ERROR.
+     - low
+     - ERROR only when abs(9 count - 4000) is over 59, so 438 to 451 counts pass.
+     - logic/tb_vfc_cal.sv at 437, 438, 451 and 452 counts
