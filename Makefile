@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/bunvic.toml
 PYTHON ?= python3
 
-.PHONY: all setup test sim cal core crossings check signoff clean
+.PHONY: all setup test sim cal core crossings mismatch-check check signoff clean
 
 all: logic test
 
@@ -47,12 +47,16 @@ crossings:
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			echo "crossings: $$bench at $$corner"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner -j 2 > build/crossings/$$bench.$$corner.log 2>&1; \
+			signoff sim benches/studies.toml $$bench --corner $$corner -j 2 > build/crossings/$$bench.$$corner.log 2>&1; \
 			echo "$$bench $$corner exit $$?" >> build/crossings/summary.txt; \
 			grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log >> build/crossings/summary.txt; \
 		done; \
 	done
 	cat build/crossings/summary.txt
+
+# Transfer model against whole-circuit transients of three mismatch samples at tt
+mismatch-check:
+	signoff sim benches/studies.toml mismatch_check --corner tt --samples 3 -j 1
 
 # Every check of the specification
 signoff: logic
