@@ -24,22 +24,29 @@ set cascode_legs {
     SB0 {G YB0} SB1 {G YB1} SB2 {G YB2} SB3 {G YB3} SB4 {G YB4}
 }
 
-# Amplifier input pair and fold sinks
-set pair_unit {w 5 l 1}
-set pair_pattern {{M1 M2 M2 M1} {M2 M1 M1 M2}}
+# Amplifier input pair
+# Ten units a side in two rows, each row the other's mirror image, so both sides share one centroid.
+set pair_unit {w 20 l 4}
+set pair_body VDD
+set pair_pattern {{M1 M2 M2 M1 M1 M2 M2 M1 M1 M2} {M2 M1 M1 M2 M2 M1 M1 M2 M2 M1}}
 set pair_nets {M1 {FB FOLD1} M2 {VA FOLD2}}
-set sink_unit {w 1.5 l 2}
-set sink_pattern {S1 S2 S2 S1}
-set sink_nets {S1 FOLD1 S2 FOLD2}
+set pair_tap_every 4
+
+# Amplifier sinks
+# The fold sinks and the second stage's sink, three units each, in a Latin square around one centroid.
+set sink_unit {w 4 l 10}
+set sink_pattern {{S1 S2 S3} {S3 S1 S2} {S2 S3 S1}}
+set sink_nets {S1 FOLD1 S2 FOLD2 S3 GATE}
+set sink_tap_every 1
 
 # Single devices
 # Each entry is w, l, gate, source and drain.
 set amplifier_pmos {
-    {10 2 PB VDD TAIL} {2 2 X1 VDD LS1} {2 2 X1 VDD LS2} {2 0.5 PCAS LS1 X1} {2 0.5 PCAS LS2 STAGE1}
-    {6 2 STAGE1 VDD GATE}
+    {12 4 PB VDD TAILC} {12 4 PB VDD TAILC} {12 4 PB VDD TAILC} {12 4 PB VDD TAILC} {12 4 PB VDD TAILC}
+    {20 1 PCAS TAILC TAIL} {5 5 X1 VDD X1} {5 5 X1 VDD STAGE1} {6 1 STAGE1 VDD GATE}
 }
 set amplifier_nmos {
-    {2 0.5 NCAS FOLD1 X1} {2 0.5 NCAS FOLD2 STAGE1} {3 2 NB VSS GATE}
+    {4 0.5 NCAS FOLD1 X1} {4 0.5 NCAS FOLD2 STAGE1}
     {4 4 SINKREF VSS SINKREF} {1 4 SINKREF VSS G}
 }
 set follower {{10 1 GATE VS MIN}}
@@ -249,8 +256,18 @@ proc tap_place {kind x y} {
     paint_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
-proc with_taps {net kind items} {
-    concat [list [tap $net $kind]] $items [list [tap $net $kind]]
+# Put a tap at each end of a row and another after every few items
+proc with_taps {net kind items {every 0}} {
+    set tapped [list [tap $net $kind]]
+    set count 0
+    foreach item $items {
+        if {$every > 0 && $count > 0 && $count % $every == 0} {
+            lappend tapped [tap $net $kind]
+        }
+        lappend tapped $item
+        incr count
+    }
+    lappend tapped [tap $net $kind]
 }
 
 # Open and close a guarded group of rows
@@ -370,14 +387,34 @@ proc cascode_nets {leg} {
     list $gate $leg $drain
 }
 
-proc pattern_nets {nets source leg} {
-    lassign [dict get $nets $leg] gate drain
-    list $gate $source $drain
+proc pair_nets_of {leg} {
+    global pair_nets
+    lassign [dict get $pair_nets $leg] gate drain
+    list $gate TAIL $drain
 }
 
 proc sink_nets_of {leg} {
     global sink_nets
     list NB VSS [dict get $sink_nets $leg]
+}
+
+# Draw a pattern of units row by row, with a dummy and a tap at each row's ends
+# Taps every few units keep each device within 15 um of its tie and leave each row symmetric.
+proc pattern_rows {name device unit pattern netlist body kind tap_every} {
+    set index 0
+    foreach cells $pattern {
+        set items {}
+        set count 0
+        foreach leg [concat [list ""] $cells [list ""]] {
+            set nets [expr {$leg eq "" ? [list $body $body $body] : [$netlist $leg]}]
+            if {$count > 0 && $count % $tap_every == 0} {
+                lappend items [tap $body $kind]
+            }
+            incr count
+            lappend items [transistor ${name}_[incr index] $device [dict get $unit w] [dict get $unit l] {*}$nets]
+        }
+        row [with_taps $body $kind $items]
+    }
 }
 
 # Start the cell
@@ -413,12 +450,7 @@ set cursor [expr {$cursor + 2.5}]
 # Amplifier and follower NMOS
 puts "vfc_vic_core: amplifier nmos"
 group_open VSS
-set items {}
-foreach leg [concat [list ""] $sink_pattern [list ""]] {
-    set nets [expr {$leg eq "" ? {VSS VSS VSS} : [sink_nets_of $leg]}]
-    lappend items [transistor sink_[llength $items] nfet_01v8 [dict get $sink_unit w] [dict get $sink_unit l] {*}$nets]
-}
-row [with_taps VSS p $items]
+pattern_rows sink nfet_01v8 $sink_unit $sink_pattern sink_nets_of VSS p $sink_tap_every
 set items {}
 foreach device $amplifier_nmos {
     lappend items [transistor nmos_[llength $items] nfet_01v8 {*}$device]
@@ -437,19 +469,18 @@ group_close psub
 # Amplifier PMOS
 puts "vfc_vic_core: amplifier pmos"
 group_open VDD
-foreach pattern $pair_pattern {
-    set items {}
-    foreach leg [concat [list ""] $pattern [list ""]] {
-        set nets [expr {$leg eq "" ? {VDD VDD VDD} : [pattern_nets $pair_nets TAIL $leg]}]
-        lappend items [transistor pair_[incr pair_index] pfet_01v8_lvt [dict get $pair_unit w] [dict get $pair_unit l] {*}$nets]
-    }
-    row [with_taps VDD n $items]
-}
 set items {}
 foreach device $amplifier_pmos {
     lappend items [transistor pmos_[llength $items] pfet_01v8_lvt {*}$device]
 }
-row [with_taps VDD n $items]
+row [with_taps VDD n $items 3]
+group_close nwell
+
+# Amplifier input pair
+# The pair has a well of its own, so its body can sit on a net other than VDD.
+puts "vfc_vic_core: input pair"
+group_open $pair_body
+pattern_rows pair pfet_01v8_lvt $pair_unit $pair_pattern pair_nets_of $pair_body n $pair_tap_every
 group_close nwell
 set amplifier_top $cursor
 set amplifier_right $right
