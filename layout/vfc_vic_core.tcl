@@ -3,8 +3,8 @@
 # Mirror unit array
 # Each leg is named by its drain net, with its count of identical units.
 set mirror_unit {w 4 l 20}
-set mirror_rows 14
-set mirror_columns 16
+set mirror_rows 18
+set mirror_columns 12
 set mirror_tap_every 1
 set mirror_legs {
     SIN 60 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16
@@ -15,8 +15,8 @@ set mirror_legs {
 # Each leg's cascode is split into units of the same width per mirror unit,
 # named by the leg that it sits on, with its gate and drain.
 set cascode_unit {w 9 l 0.75}
-set cascode_rows 4
-set cascode_columns 53
+set cascode_rows 2
+set cascode_columns 106
 set cascode_tap_every 8
 set cascode_legs {
     SIN {G MIN} SAB {G ICH} SBB {G ISK}
@@ -138,7 +138,7 @@ proc place {name device parameters x y} {
 # Wire terminals to one channel of tracks
 # A terminal is net, x, y, the side of its channel and the via stack that lands it on metal 2.
 proc channel {nets bottom terminals side} {
-    global track_pitch tracks
+    global track_pitch tracks column
     set index 0
     foreach net $nets {
         set track_y($net) [expr {$bottom + 0.35 + $index * $track_pitch}]
@@ -160,7 +160,7 @@ proc channel {nets bottom terminals side} {
     }
     foreach net $nets {
         set xs [lsort -real $ends($net)]
-        lappend tracks [list $net $track_y($net) [lindex $xs 0] [lindex $xs end]]
+        lappend tracks [list $net $track_y($net) [lindex $xs 0] [lindex $xs end] $column]
     }
     return [expr {$bottom + 0.35 + $index * $track_pitch}]
 }
@@ -417,15 +417,32 @@ proc pattern_rows {name device unit pattern netlist body kind tap_every} {
     }
 }
 
+# Open a column of groups at its left edge
+proc column_open {x} {
+    global cursor left right
+    set cursor 0.0
+    set left $x
+    set right $x
+}
+
+# Close a column and keep its right edge and its height
+proc column_close {} {
+    global cursor right column column_right column_top
+    set column_right($column) $right
+    set column_top($column) $cursor
+    incr column
+}
+
 # Start the cell
 drc off
 snap internal
 load vfc_vic_core
-set cursor 0.0
-set left 2.0
-set right 0.0
 set ties {}
 set tracks {}
+set column 0
+
+# Amplifier column
+column_open 2.0
 
 # Resistors
 puts "vfc_vic_core: resistors"
@@ -455,15 +472,10 @@ set items {}
 foreach device $amplifier_nmos {
     lappend items [transistor nmos_[llength $items] nfet_01v8 {*}$device]
 }
-row [with_taps VSS p $items]
-set items {}
 foreach device $follower {
     lappend items [transistor follower_[llength $items] nfet_01v8_lvt {*}$device]
 }
-foreach device $leg_switches {
-    lappend items [transistor switch_[llength $items] nfet_01v8_lvt {*}$device]
-}
-row [with_taps VSS p $items]
+row [with_taps VSS p $items 3]
 group_close psub
 
 # Amplifier PMOS
@@ -482,8 +494,6 @@ puts "vfc_vic_core: input pair"
 group_open $pair_body
 pattern_rows pair pfet_01v8_lvt $pair_unit $pair_pattern pair_nets_of $pair_body n $pair_tap_every
 group_close nwell
-set amplifier_top $cursor
-set amplifier_right $right
 
 # Mirror start-up clamp
 puts "vfc_vic_core: start-up clamp"
@@ -505,6 +515,22 @@ foreach device $level_shift {
 }
 row [with_taps SHIFT n $items]
 group_close nwell
+column_close
+
+# Mirror column
+# Leave room right of the amplifier for a spine on each of its nets.
+set amplifier_nets [lsort -unique [lmap track $tracks {lindex $track 0}]]
+column_open [expr {$column_right(0) + 4.0 + [llength $amplifier_nets] * $spine_pitch}]
+
+# Leg switches
+puts "vfc_vic_core: leg switches"
+group_open VSS
+set items {}
+foreach device $leg_switches {
+    lappend items [transistor switch_[llength $items] nfet_01v8_lvt {*}$device]
+}
+row [with_taps VSS p $items 5]
+group_close psub
 
 # Mirror cascodes
 puts "vfc_vic_core: mirror cascodes"
@@ -517,56 +543,78 @@ puts "vfc_vic_core: mirror units"
 group_open VDD
 unit_array mirror pfet_01v8_lvt $mirror_unit [centroid $mirror_rows $mirror_columns $mirror_legs] VDD mirror_nets $mirror_tap_every
 group_close nwell
+column_close
 
-# Join tracks with spines
+# Find each net's tracks in each column
 puts "vfc_vic_core: spines"
 foreach track $tracks {
-    dict incr uses [lindex $track 0]
+    lassign $track net y low high in_column
+    incr uses($net,$in_column)
+    dict set columns_of $net $in_column 1
 }
-set spine_nets $ports
-dict for {net count} $uses {
-    if {$count > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+
+# Give a net a spine in a column where it has several tracks, is a port, or meets another column
+set spines {}
+for {set c 0} {$c < $column} {incr c} {
+    set count($c) 0
 }
-set top $cursor
-foreach net $spine_nets {
-    set spine_low($net) $top
-    set spine_high($net) 0
+dict for {net in_columns} $columns_of {
+    set shared [expr {[dict size $in_columns] > 1}]
+    foreach c [dict keys $in_columns] {
+        if {$shared || $net in $ports || $uses($net,$c) > 1} {
+            set spine_x($net,$c) [expr {$column_right($c) + 2.0 + [incr count($c)] * $spine_pitch}]
+            set spine_low($net,$c) Inf
+            set spine_high($net,$c) -Inf
+            lappend spines [list $net $c]
+        }
+    }
 }
 foreach track $tracks {
-    lassign $track net y
-    if {$net in $spine_nets} {
-        set spine_low($net) [expr {min($spine_low($net), $y)}]
-        set spine_high($net) [expr {max($spine_high($net), $y)}]
+    lassign $track net y low high in_column
+    if {[info exists spine_x($net,$in_column)]} {
+        set spine_low($net,$in_column) [expr {min($spine_low($net,$in_column), $y)}]
+        set spine_high($net,$in_column) [expr {max($spine_high($net,$in_column), $y)}]
     }
 }
 
-# Keep the amplifier's own spines beside it
-# Nets that stay below the mirror get spines right of the amplifier, so their tracks stay short.
-set near 0
-set far 0
-foreach net $spine_nets {
-    if {$spine_high($net) < $amplifier_top} {
-        set spine_x($net) [expr {$amplifier_right + 2.0 + [incr near] * $spine_pitch}]
-    } else {
-        set spine_x($net) [expr {$right + 2.0 + [incr far] * $spine_pitch}]
+# Join the spines of a net that meets several columns on a bus above both columns
+set top [expr {max($column_top(0), $column_top(1))}]
+set bus 0
+dict for {net in_columns} $columns_of {
+    if {[dict size $in_columns] < 2} continue
+    set y [expr {$top + 0.35 + $bus * $track_pitch}]
+    incr bus
+    set xs {}
+    foreach c [dict keys $in_columns] {
+        set spine_high($net,$c) $y
+        via3 $spine_x($net,$c) $y
+        lappend xs $spine_x($net,$c)
     }
+    set xs [lsort -real $xs]
+    paint_box metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
 }
+set top [expr {$top + 0.35 + $bus * $track_pitch + 0.5}]
+
+# Run each track to its spine
 foreach track $tracks {
-    lassign $track net y low high
-    if {[info exists spine_x($net)]} {
-        set high $spine_x($net)
+    lassign $track net y low high in_column
+    if {[info exists spine_x($net,$in_column)]} {
+        set high $spine_x($net,$in_column)
         via3 $high $y
     }
     paint_box metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
 }
-foreach net $spine_nets {
-    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$spine_low($net) - 0.4}] [expr {$spine_x($net) + 0.2}] [expr {$spine_high($net) + 0.4}]
+foreach spine $spines {
+    lassign $spine net c
+    paint_box metal4 [expr {$spine_x($net,$c) - 0.2}] [expr {$spine_low($net,$c) - 0.4}] [expr {$spine_x($net,$c) + 0.2}] [expr {$spine_high($net,$c) + 0.4}]
 }
 
-# Label the ports at their spines' top ends
+# Label the ports at their last spines' top ends
 set index 1
 foreach net $ports {
-    paint_box metal4 [expr {$spine_x($net) - 0.2}] [expr {$spine_high($net)}] [expr {$spine_x($net) + 0.2}] [expr {$spine_high($net) + 0.4}]
+    set c [lindex [dict keys [dict get $columns_of $net]] end]
+    set x $spine_x($net,$c)
+    paint_box metal4 [expr {$x - 0.2}] $spine_high($net,$c) [expr {$x + 0.2}] [expr {$spine_high($net,$c) + 0.4}]
     label $net c metal4
     port make $index
     incr index
@@ -574,7 +622,7 @@ foreach net $ports {
 
 # Write the layout
 select top cell
-puts "vfc_vic_core: [llength $tracks] tracks, [llength $spine_nets] spines, size [on_grid [expr {$right + 3.0 + $far * $spine_pitch}]] um by [on_grid $top] um"
+puts "vfc_vic_core: [llength $tracks] tracks, [llength $spines] spines, $bus bus tracks, size [on_grid [expr {$column_right(1) + 3.0 + $count(1) * $spine_pitch}]] um by [on_grid $top] um"
 gds write $output
 puts "vfc_vic_core: wrote $output"
 quit -noprompt
