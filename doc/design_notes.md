@@ -175,3 +175,11 @@ The first supply bench swept each comparator's input over 100 mV in 0.1 mV steps
 | f_supply_pct, 1.71 to 1.89 V, static estimate | 0.037% | 0.027% | 0.086% |
 
 These come from the supply bench on the schematic as committed.
+
+## Latch-up spacing in the redrawn amplifier
+
+The first layout of the reworked amplifier put taps only at the ends of each row. Magic's rules then found 35 P-diffusion shapes further than 15 um from an n-tap in the input pair's rows of W = 20 um units and in the row of five tail units, and 8 N-diffusion shapes too far from a p-tap in the sink square (DRC of signoff/vfc_vic_core.toml). The pair's rows now take a tap every four units, the sink rows a tap between every two units, and the rows of single devices a tap every three devices. The taps sit at the same places in every row, so each pattern stays symmetric.
+
+## Planted Miller fault no longer applied
+
+The planted fault fault-circuit-miller still edited the single 31 um Miller capacitor that the amplifier had before its rework, so its patch no longer applied to circuits/vfc_ota.spice. Because signoff/bunvic.toml now simulates the extracted core, a fault in the schematic alone would not reach the loop bench either. The patch now draws both units XCC1 and XCC2 at 6.93 um square, a tenth of their area, in circuits/vfc_ota.spice and in the layout script's capacitors, and its [[fault]] entry rebuilds the core with `make core`. In a patched copy the loop bench read -35.6 degrees at ff_hot and 1.6 V input, against 64.0 degrees worst at ff_hot without the patch (`signoff sim signoff/bunvic.toml loop --corner ff_hot`, extracted core).
