@@ -182,4 +182,4 @@ The first layout of the reworked amplifier put taps only at the ends of each row
 
 ## Planted Miller fault no longer applied
 
-The planted fault fault-circuit-miller still edited the single 31 um Miller capacitor that the amplifier had before its rework, so its patch no longer applied to circuits/vfc_ota.spice. Because signoff/bunvic.toml now simulates the extracted core, a fault in the schematic alone would not reach the loop bench either. The patch now draws both units XCC1 and XCC2 at 6.93 um square, a tenth of their area, in circuits/vfc_ota.spice and in the layout script's capacitors, and its [[fault]] entry rebuilds the core with `make core`. In a patched copy the loop bench read -35.6 degrees at ff_hot and 1.6 V input, against 64.0 degrees worst at ff_hot without the patch (`signoff sim signoff/bunvic.toml loop --corner ff_hot`, extracted core).
+The planted fault fault-circuit-miller still edited the single 31 um Miller capacitor that the amplifier had before its rework, so its patch no longer applied to circuits/vfc_ota.spice. Because signoff/bunvic.toml now simulates the extracted core, a fault in the schematic alone would not reach the loop bench either. The patch now draws both units XCC1 and XCC2 at 6.93 um square, a tenth of their area, in circuits/vfc_ota.spice and in the layout script's capacitors, and its [[fault]] entry rebuilds the core with `make core`. In a patched copy the loop bench read -31.9 degrees at ff_hot and 1.6 V input, against 65.7 degrees worst at ff_hot without the patch (`signoff sim signoff/bunvic.toml loop --corner ff_hot`, extracted core).
