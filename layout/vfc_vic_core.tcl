@@ -351,15 +351,18 @@ proc cascode_counts {} {
     dict filter $mirror_legs key {*}[dict keys $cascode_legs]
 }
 
-# Build an array of unit rows with a dummy ring
+# Build an array of unit rows with a dummy at each row's ends, and dummy rows above and below if asked
 # Taps every few columns keep each device within 15 um of its well tie.
-proc unit_array {name device unit grid body netlist tap_every} {
+proc unit_array {name device unit grid body netlist tap_every dummy_rows} {
     set w [dict get $unit w]
     set l [dict get $unit l]
     set columns [llength [lindex $grid 0]]
-    set dummy_row [lrepeat $columns ""]
+    if {$dummy_rows} {
+        set dummy_row [lrepeat $columns ""]
+        set grid [concat [list $dummy_row] $grid [list $dummy_row]]
+    }
     set index 0
-    foreach cells [concat [list $dummy_row] $grid [list $dummy_row]] {
+    foreach cells $grid {
         set items {}
         foreach leg [concat [list ""] $cells [list ""]] {
             if {$leg eq ""} {
@@ -533,15 +536,16 @@ row [with_taps VSS p $items 5]
 group_close psub
 
 # Mirror cascodes
+# Draw no dummy rows here, because a cascode's error barely moves its leg's current.
 puts "vfc_vic_core: mirror cascodes"
 group_open VDD
-unit_array cascode pfet_01v8_lvt $cascode_unit [in_order $cascode_rows $cascode_columns [cascode_counts]] VDD cascode_nets $cascode_tap_every
+unit_array cascode pfet_01v8_lvt $cascode_unit [in_order $cascode_rows $cascode_columns [cascode_counts]] VDD cascode_nets $cascode_tap_every 0
 group_close nwell
 
 # Mirror units
 puts "vfc_vic_core: mirror units"
 group_open VDD
-unit_array mirror pfet_01v8_lvt $mirror_unit [centroid $mirror_rows $mirror_columns $mirror_legs] VDD mirror_nets $mirror_tap_every
+unit_array mirror pfet_01v8_lvt $mirror_unit [centroid $mirror_rows $mirror_columns $mirror_legs] VDD mirror_nets $mirror_tap_every 1
 group_close nwell
 column_close
 

@@ -18,7 +18,7 @@ The core is laid out in two columns of guarded groups. The amplifier column on t
 | amplifier | start-up clamp | XCL | n-tap ring on VDD |
 | amplifier | level shift | XPF and XPD, whose bodies sit on SHIFT | n-well and n-tap ring on SHIFT |
 | mirror | leg switches | the ten trim switches | p-tap ring on VSS |
-| mirror | mirror cascodes | each leg's cascode split into units of 9 um by 0.75 um, leg after leg in two rows, with a dummy ring | n-tap ring on VDD, taps every eight units |
+| mirror | mirror cascodes | each leg's cascode split into units of 9 um by 0.75 um, leg after leg in two rows, with a dummy at each row's ends | n-tap ring on VDD, taps every eight units |
 | mirror | mirror units | the 215 unit devices of W/L = 4/20 in a common-centroid array of 12 columns and 18 rows with a dummy ring | n-tap ring on VDD, a tap beside every unit |
 
 In the input pair each row is the mirror image of the other, so both sides share the pair's centre. In the sink square each of the three legs takes one unit in every row and every column, so all three share the square's centre. In the mirror array the two units of each pair sit point-symmetric about the array's centre, so every leg shares the array's centroid. The pairs are dealt out from the centre outwards, each leg's pairs spread evenly over the distance from the centre, and the odd units of the legs with odd counts are paired with each other nearest the centre.
@@ -53,8 +53,8 @@ The figures come from `signoff run signoff/vfc_vic_core.toml` on this revision, 
 
 | Figure | Value |
 |---|---|
-| size | 452.1 um by 392.7 um, 176,510 um2 |
-| devices drawn | 791, of which 297 are dummies |
+| size | 452.1 um by 365.3 um, 164,160 um2 |
+| devices drawn | 575, of which 81 are dummies |
 | DRC errors, KLayout deck and Magic | 0 |
 | LVS | match |
 
@@ -62,8 +62,8 @@ The figures come from `signoff run signoff/vfc_vic_core.toml` on this revision, 
 |---|---|---|---|
 | 0.1 V input | 77.4 deg | 87.2 deg | 68.9 deg |
 | 0.85 V input | 81.6 deg | 96.0 deg | 65.8 deg |
-| 1.6 V input | 83.6 deg | 99.8 deg | 66.6 deg |
-| crossover at 1.6 V | 3.83 MHz | 5.04 MHz | 3.14 MHz |
+| 1.6 V input | 83.6 deg | 99.9 deg | 66.6 deg |
+| crossover at 1.6 V | 3.83 MHz | 5.03 MHz | 3.14 MHz |
 
 The same bench on the schematic of the core (`signoff sim signoff/vfc_vic_core.toml loop --schematic`) gives 83.9, 94.2 and 74.9 degrees at the worst input of each corner, so the drawn core's wiring costs up to 9.5 degrees at ff_hot.
 
