@@ -18,13 +18,13 @@ setup:
 test: logic
 	$(PYTHON) -m pytest -p no:cacheprovider tests
 
-# Whole converter at one corner
-sim:
+# Whole converter at one corner, on the extracted core
+sim: core
 	signoff sim $(CONFIG) power --corner $(CORNER)
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-# Trim search on transistors at one corner
-cal:
+# Trim search at one corner, on the extracted core
+cal: core
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # Drawn core and its picture
@@ -59,7 +59,7 @@ mismatch-check:
 	signoff sim benches/studies.toml mismatch_check --corner tt --samples 3 -j 1
 
 # Every check of the specification
-signoff: logic
+signoff: logic core
 	signoff run $(CONFIG)
 
 clean: logic-clean

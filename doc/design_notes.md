@@ -183,3 +183,48 @@ The first layout of the reworked amplifier put taps only at the ends of each row
 ## Planted Miller fault no longer applied
 
 The planted fault fault-circuit-miller still edited the single 31 um Miller capacitor that the amplifier had before its rework, so its patch no longer applied to circuits/vfc_ota.spice. Because signoff/bunvic.toml now simulates the extracted core, a fault in the schematic alone would not reach the loop bench either. The patch now draws both units XCC1 and XCC2 at 6.93 um square, a tenth of their area, in circuits/vfc_ota.spice and in the layout script's capacitors, and its [[fault]] entry rebuilds the core with `make core`. In a patched copy the loop bench read -31.9 degrees at ff_hot and 1.6 V input, against 65.7 degrees worst at ff_hot without the patch (`signoff sim signoff/bunvic.toml loop --corner ff_hot`, extracted core).
+
+## Time step of the whole-circuit transients
+
+The first benches let ngspice take steps of up to 2 ns, which read the 720 kHz period 0.35% short. A convergence run of the whole converter at tt, 1.2 V, code 16 (schematic core, ten periods from the steady swing) gave these periods for each maximum step.
+
+| Maximum step | Period | CPU time |
+|---|---|---|
+| 2 ns | 1342.204 ns | 50 s |
+| 1 ns | 1346.900 ns | 78 s |
+| 0.5 ns | 1346.904 ns | 94 s |
+| 0.25 ns | 1346.910 ns | 149 s |
+
+Halving 1 ns moves the period by 0.0003%, so every whole-circuit transient (trim, linearity, drift, step and convergence) now takes 1 ns. The convergence bench repeats the halving at tt in every sign-off and holds the change at 0.02% or less.
+
+## DC sweeps under the sign-off's settings
+
+The margin bench first found each comparator's trip point with a dc sweep of 1200 points. Under the sign-off's ngspice settings that sweep took 448 s where the same deck took 2 s without them. The bench now bisects VCAP with 16 operating points, which finds the trip to 5 uV in under a second. The mismatch bench and the model fit do the same.
+
+## Margin bench steered both paths to their dumps
+
+The margin bench's first version set the switch drivers so that in one state both the charge and the discharge path went to their dumps, and in the other both went to VCAP, because CHG and CHG_B were swapped. It now forces the levels that the latch's drivers give while charging (CHG high, CHG_B low, DIS low, DIS_B high) and while discharging.
+
+## Ladder wells on VREF12
+
+The ladder's diffusion segments sat in an n-well on VDD, so supply noise reached the taps through about 2 pF of junction. The wells are now tied to VREF12. Neither the kit's res_generic_pd nor its diode_pd2nw_05v5 can carry the junction at these areas: with two diodes added at the taps, ngspice put VH at -62 mV. The junctions are therefore capacitors from each tap to VREF12, 2.04 pF at VH and 1.11 pF at VL, sized from diode_pd2nw_05v5 at each end's reverse bias at tt by an .ac run of the diodes alone.
+
+## Mismatch through the transfer model
+
+The mismatch bench takes one sample's draws in one ngspice run per deck and switches them off with alterparam mismatch_factor=0 for a nominal pass in the same run, because ngspice keeps each device's draw across alterparam and reset. The kit's draws cannot be switched on for some blocks only, so the specification's figure, with the trim legs' and the amplifier's draws alone, is built from the two passes. The amplifier's offset is the sample's VS minus VA less the nominal one, which scales the nominal input current. The mirror's draws are the sample's bank currents over its own input current. The sink, the capacitor and the thresholds stay nominal. The figure with every block's draws takes the sample's currents, capacitances and thresholds as they are.
+
+The bank currents at every code come from six operating points per pass (code 0 and each single bit), because the output legs are cascoded and add without disturbing the mirror's input. The discharge bank is the sink's feed times the sink's ratio at code 16. A sample takes about 20 s of CPU (6 s for the trip points and loop delay, 14 s for the currents).
+
+## Whole-circuit transients on the extracted core
+
+With the unit-device mirror and the extracted core, one whole-circuit transient of ten periods at 1 ns took 160 s at tt, so the logic's six-step search on transistors took 16 minutes a corner, and linearity and drift each repeated it. The trim, linearity and drift benches now fit the transfer model at their corner from the same block simulations as the mismatch bench, run the logic's search on it, and simulate the model's code and its neighbours on transistors side by side, keeping the code whose count is nearest the target. When the nearest lies at an end of the codes measured, the next code out is measured too. At tt on the schematic the model chose code 16, which the transistors also kept, and the model read the period 0.16% long (trim bench). Each selection transient runs five periods and each linearity point three.
+
+## Mismatch model against transients
+
+The mismatch bench's model was checked once against whole-circuit transients of three mismatch samples at tt (`make mismatch-check`, schematic core). Each sample's static deck gained the latch after every other block, so the other devices keep their draws, and the same ngspice run measured the model's currents, capacitances and trip points and then ran the converter at the model's code and its two neighbours. The model read every period 0.16% to 0.21% long, steadily across codes and samples, so the search on the model keeps the same code as the transistors unless a count sits within 0.2% of a decision.
+
+| Sample | Codes | Model against transient, period |
+|---|---|---|
+| 1 | 18, 19, 20 | +0.158%, +0.173%, +0.189% |
+| 2 | 15, 16, 17 | +0.162%, +0.174%, +0.186% |
+| 3 | 16, 17, 18 | +0.177%, +0.193%, +0.209% |
