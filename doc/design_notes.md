@@ -175,3 +175,20 @@ The first supply bench swept each comparator's input over 100 mV in 0.1 mV steps
 | f_supply_pct, 1.71 to 1.89 V, static estimate | 0.037% | 0.027% | 0.086% |
 
 These come from the supply bench on the schematic as committed.
+
+## Supply rejection, third attempt
+
+The third attempt gave the input pair a well that VDD does not drive and returned the Miller capacitor to the fold node FOLD2 instead of STAGE1 (cascode compensation). Room for the pair came from a wider NB unit (W = 24 um, L = 20 um, W/L 1.2) and a stronger NCAS diode (W = 2.3 um, L = 4 um), which lower the fold nodes to about 0.16 V at ss_cold and 0.23 V at ff_hot. Every figure below comes from scratch decks on the schematic with the supply bench's AC circuit, the loop bench's circuit and 30 fixed-seed draws at tt.
+
+| Variant | psrr_db at 1 MHz | Loop | Other figures |
+|---|---|---|---|
+| well on TAIL, pair W = 200 um, L = 4 um | not run | not run | the pair is 142 to 150 mV in triode at ff_hot and 0.1 V input |
+| well on TAIL, pair W = 70 um, L = 12 um, loads W = L = 10 um, Miller through 26 kohm to FOLD2 | 24.2 tt, 23.5 ss_cold, 25.0 ff_hot | 35 to 53 deg | offset 0.63 mV, least margin 53 mV |
+| well on NCAS, Miller through 26 kohm to FOLD2 | 35.9 tt, 36.5 ff_hot | 65 to 80 deg at the first crossover | offset 0.64 mV, least margin 53 mV, rings in a transient |
+| as above with 7 pF of MOS capacitance on NCAS and a 10 kohm zero resistor | 38.5 tt, 37.3 ss_cold, 39.2 ff_hot | 75 to 102 deg at the first crossover, 23 deg at a second one near 35 MHz | oscillates in a transient |
+| well on its own diode, fed by one PB unit, Miller through 10 kohm to FOLD2 | 36.9 tt | 51 to 65 deg at the first crossover | oscillates in a transient |
+| well on its own diode, Miller on STAGE1 as committed | 13.0 tt (34.4 dB at 100 kHz) | 37 deg at ff_hot | offset 0.70 mV |
+
+Two failures stop the attempt. First, a Miller capacitor returned to FOLD2 closes a local loop through the cascode, STAGE1 and the second stage, and FOLD2 is not a low-impedance node. It carries the pair's and the fold sinks' drains, about 200 fF against the cascode's 40 uS, so its pole sits near 30 MHz, under the local loop's crossover. A 10 mV step at VIN then grows into a 65 to 75 mV oscillation at VS at tt. The loop bench breaks only the outer loop at FB, so it shows this as a second crossover at best, or not at all. Check every compensation change with a closed-loop step as well. Second, a well that is not an AC ground sits inside the loop through the pair's gate-to-body capacitance of about 2 pF. On NCAS it feeds the input into the cascode gates, and on its own diode (about 60 kohm) it costs 38 deg of phase margin at ff_hot. With an ideal 100 pF on that well the margin came back to 69 deg, which shows the cause but is too large to build.
+
+A working version needs a stiff, quiet well, such as NB with its 80 pF of gate load, and more room for the pair, together with a separate low-capacitance common-gate device for the Miller current. That costs at least 5 uA in two matched branches, which the power budget cannot give while the comparators need more. The committed amplifier is therefore unchanged. Its connections are those of the resized circuit, and its best figure is still 0.95 dB at 1 MHz at tt (supply bench, tt, schematic). The project row supply_rejection is not added.
