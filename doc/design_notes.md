@@ -192,3 +192,17 @@ The third attempt gave the input pair a well that VDD does not drive and returne
 Two failures stop the attempt. First, a Miller capacitor returned to FOLD2 closes a local loop through the cascode, STAGE1 and the second stage, and FOLD2 is not a low-impedance node. It carries the pair's and the fold sinks' drains, about 200 fF against the cascode's 40 uS, so its pole sits near 30 MHz, under the local loop's crossover. A 10 mV step at VIN then grows into a 65 to 75 mV oscillation at VS at tt. The loop bench breaks only the outer loop at FB, so it shows this as a second crossover at best, or not at all. Check every compensation change with a closed-loop step as well. Second, a well that is not an AC ground sits inside the loop through the pair's gate-to-body capacitance of about 2 pF. On NCAS it feeds the input into the cascode gates, and on its own diode (about 60 kohm) it costs 38 deg of phase margin at ff_hot. With an ideal 100 pF on that well the margin came back to 69 deg, which shows the cause but is too large to build.
 
 A working version needs a stiff, quiet well, such as NB with its 80 pF of gate load, and more room for the pair, together with a separate low-capacitance common-gate device for the Miller current. That costs at least 5 uA in two matched branches, which the power budget cannot give while the comparators need more. The committed amplifier is therefore unchanged. Its connections are those of the resized circuit, and its best figure is still 0.95 dB at 1 MHz at tt (supply bench, tt, schematic). The project row supply_rejection is not added.
+
+## Comparator thresholds, third attempt
+
+Each threshold's sigma is still about three times the 1.5 mV that the mismatch budget allows. The table gives the three designs that were tried. Each sigma comes from 30 static sweeps at tt with MC_MM_SWITCH=1 and .option seed=1 to 30, and each delay from the comparator bench at tt, worst of -20, 27 and 105 C (schematic).
+
+| Design | Threshold sigma, H and L | Delay | Supply current per comparator |
+|---|---|---|---|
+| 200 um2 input devices, 96 um2 mirror loads, 24 uA tail | 1.3 mV | 58 to 61 ns | about 27 uA |
+| 80 um2 input devices, 6 um2 mirror loads, 26 uA tail, as committed | 4.2 and 4.8 mV | 11.0 ns | 29 uA |
+| preamplifier ahead of the committed stage: 150 um2 pair on 10 uA with low-threshold diode loads, then an 8 um2 pair | 3.7 and 4.1 mV | 16.6 ns | 35 to 38 uA |
+
+The preamplifier gave a gain of only 2.0 at tt. Its diode loads must carry a large overdrive for gain, and their output then sits at 0.82 V, which leaves the second stage's tail only 0.23 V. More gain from a higher load voltage would starve that tail at ss_cold, and the extra 10 uA in each comparator already puts the power bench near 360 uW at tt.
+
+A design that meets 1.5 mV needs a preamplifier with a gain of about 5 whose output stays near 0.25 V, such as a wide pair in weak inversion (W/L about 50 at 5 uA) on res_high_po loads of about 50 kohm, whose mismatch refers only about 0.25 mV to the input. Its output pole then allows the next stage's pair only about 40 fF of gate, or about 4 um2, so that stage's own offset must be divided by the full gain. It also needs the comparators' tails cut from 26 uA to pay for the preamplifiers' current. This is not built, and the comparators stay as committed, with 4.2 and 4.8 mV.
