@@ -191,7 +191,7 @@ The third attempt gave the input pair a well that VDD does not drive and returne
 
 Two failures stop the attempt. First, a Miller capacitor returned to FOLD2 closes a local loop through the cascode, STAGE1 and the second stage, and FOLD2 is not a low-impedance node. It carries the pair's and the fold sinks' drains, about 200 fF against the cascode's 40 uS, so its pole sits near 30 MHz, under the local loop's crossover. A 10 mV step at VIN then grows into a 65 to 75 mV oscillation at VS at tt. The loop bench breaks only the outer loop at FB, so it shows this as a second crossover at best, or not at all. Check every compensation change with a closed-loop step as well. Second, a well that is not an AC ground sits inside the loop through the pair's gate-to-body capacitance of about 2 pF. On NCAS it feeds the input into the cascode gates, and on its own diode (about 60 kohm) it costs 38 deg of phase margin at ff_hot. With an ideal 100 pF on that well the margin came back to 69 deg, which shows the cause but is too large to build.
 
-A working version needs a stiff, quiet well, such as NB with its 80 pF of gate load, and more room for the pair, together with a separate low-capacitance common-gate device for the Miller current. That costs at least 5 uA in two matched branches, which the power budget cannot give while the comparators need more. The committed amplifier is therefore unchanged. Its connections are those of the resized circuit, and its best figure is still 0.95 dB at 1 MHz at tt (supply bench, tt, schematic). The project row supply_rejection is not added.
+A working version needs a stiff, quiet well, such as NB with its 80 pF of gate load, and more room for the pair, together with a separate low-capacitance common-gate device for the Miller current. That costs at least 5 uA in two matched branches, which the power budget cannot give while the comparators need more. The committed amplifier is therefore unchanged. Its connections are those of the resized circuit, and the supply bench, which now reads the current at VS, gives it 1.50 dB at 1 MHz at tt (supply bench, tt, schematic). The project row supply_rejection is not added.
 
 ## Comparator thresholds, third attempt
 
@@ -206,3 +206,25 @@ Each threshold's sigma is still about three times the 1.5 mV that the mismatch b
 The preamplifier gave a gain of only 2.0 at tt. Its diode loads must carry a large overdrive for gain, and their output then sits at 0.82 V, which leaves the second stage's tail only 0.23 V. More gain from a higher load voltage would starve that tail at ss_cold, and the extra 10 uA in each comparator already puts the power bench near 360 uW at tt.
 
 A design that meets 1.5 mV needs a preamplifier with a gain of about 5 whose output stays near 0.25 V, such as a wide pair in weak inversion (W/L about 50 at 5 uA) on res_high_po loads of about 50 kohm, whose mismatch refers only about 0.25 mV to the input. Its output pole then allows the next stage's pair only about 40 fF of gate, or about 4 um2, so that stage's own offset must be divided by the full gain. It also needs the comparators' tails cut from 26 uA to pay for the preamplifiers' current. This is not built, and the comparators stay as committed, with 4.2 and 4.8 mV.
+
+## Bench figures on the committed circuit
+
+The table gives each bench's figures at each corner on the schematic (`signoff sim signoff/bunvic.toml BENCH --corner CORNER --schematic`). The core's layout had not yet been redrawn to the amplifier, so no figure here comes from an extracted layout. The power row applies at tt alone.
+
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pm_deg, worst of 0.1, 0.85 and 1.6 V | loop | 83.7 | 94.0 | 74.7 |
+| crossover at 1.6 V input | loop | 4.08 MHz | 5.18 MHz | 3.36 MHz |
+| delay_ns | comparator | 11.02 | 11.91 | 10.28 |
+| supply_uw | power | 326.6 | 294.2 | 364.3 |
+| period_rms_pct, estimate from .noise | jitter | 0.043 | 0.039 | 0.052 |
+| least_margin_mv, whole circuit | margin | 64.0 | 60.4 | 10.0 |
+| least margin of the amplifier | margin | 80.2 | 68.1 | 71.4 |
+| least margin of comparator H at its trip | margin | 236.2 | 60.4 | 374.4 |
+| least margin of comparator L at its trip | margin | 324.7 | 393.6 | 189.7 |
+| psrr_db, 1 MHz | supply | 1.50 | 1.42 | 1.64 |
+| psrr_100k_db | supply | 15.6 | 14.4 | 16.8 |
+| psrr_charge_db, 1 MHz | supply | 20.3 | 20.7 | 20.3 |
+| f_supply_pct, static estimate | supply | 0.136 | 0.147 | 0.154 |
+
+The whole circuit's least margin at ff_hot is the mirror's level shift diode XPD at 0.1 V input, which signoff/pending already lists. The amplifier's and comparators' least margins come from the margin bench's operating points, grouped by block.
