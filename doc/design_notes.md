@@ -228,3 +228,55 @@ The mismatch bench's model was checked once against whole-circuit transients of 
 | 1 | 18, 19, 20 | +0.158%, +0.173%, +0.189% |
 | 2 | 15, 16, 17 | +0.162%, +0.174%, +0.186% |
 | 3 | 16, 17, 18 | +0.177%, +0.193%, +0.209% |
+## Supply rejection, third attempt
+
+The third attempt gave the input pair a well that VDD does not drive and returned the Miller capacitor to the fold node FOLD2 instead of STAGE1 (cascode compensation). Room for the pair came from a wider NB unit (W = 24 um, L = 20 um, W/L 1.2) and a stronger NCAS diode (W = 2.3 um, L = 4 um), which lower the fold nodes to about 0.16 V at ss_cold and 0.23 V at ff_hot. Every figure below comes from scratch decks on the schematic with the supply bench's AC circuit, the loop bench's circuit and 30 fixed-seed draws at tt.
+
+| Variant | psrr_db at 1 MHz | Loop | Other figures |
+|---|---|---|---|
+| well on TAIL, pair W = 200 um, L = 4 um | not run | not run | the pair is 142 to 150 mV in triode at ff_hot and 0.1 V input |
+| well on TAIL, pair W = 70 um, L = 12 um, loads W = L = 10 um, Miller through 26 kohm to FOLD2 | 24.2 tt, 23.5 ss_cold, 25.0 ff_hot | 35 to 53 deg | offset 0.63 mV, least margin 53 mV |
+| well on NCAS, Miller through 26 kohm to FOLD2 | 35.9 tt, 36.5 ff_hot | 65 to 80 deg at the first crossover | offset 0.64 mV, least margin 53 mV, rings in a transient |
+| as above with 7 pF of MOS capacitance on NCAS and a 10 kohm zero resistor | 38.5 tt, 37.3 ss_cold, 39.2 ff_hot | 75 to 102 deg at the first crossover, 23 deg at a second one near 35 MHz | oscillates in a transient |
+| well on its own diode, fed by one PB unit, Miller through 10 kohm to FOLD2 | 36.9 tt | 51 to 65 deg at the first crossover | oscillates in a transient |
+| well on its own diode, Miller on STAGE1 as committed | 13.0 tt (34.4 dB at 100 kHz) | 37 deg at ff_hot | offset 0.70 mV |
+
+Two failures stop the attempt. First, a Miller capacitor returned to FOLD2 closes a local loop through the cascode, STAGE1 and the second stage, and FOLD2 is not a low-impedance node. It carries the pair's and the fold sinks' drains, about 200 fF against the cascode's 40 uS, so its pole sits near 30 MHz, under the local loop's crossover. A 10 mV step at VIN then grows into a 65 to 75 mV oscillation at VS at tt. The loop bench breaks only the outer loop at FB, so it shows this as a second crossover at best, or not at all. Check every compensation change with a closed-loop step as well. Second, a well that is not an AC ground sits inside the loop through the pair's gate-to-body capacitance of about 2 pF. On NCAS it feeds the input into the cascode gates, and on its own diode (about 60 kohm) it costs 38 deg of phase margin at ff_hot. With an ideal 100 pF on that well the margin came back to 69 deg, which shows the cause but is too large to build.
+
+A working version needs a stiff, quiet well, such as NB with its 80 pF of gate load, and more room for the pair, together with a separate low-capacitance common-gate device for the Miller current. That costs at least 5 uA in two matched branches, which the power budget cannot give while the comparators need more. The committed amplifier is therefore unchanged. Its connections are those of the resized circuit, and the supply bench, which now reads the current at VS, gives it 1.50 dB at 1 MHz at tt (supply bench, tt, schematic). The project row supply_rejection is not added.
+
+## Comparator thresholds, third attempt
+
+Each threshold's sigma is still about three times the 1.5 mV that the mismatch budget allows. The table gives the three designs that were tried. Each sigma comes from 30 static sweeps at tt with MC_MM_SWITCH=1 and .option seed=1 to 30, and each delay from the comparator bench at tt, worst of -20, 27 and 105 C (schematic).
+
+| Design | Threshold sigma, H and L | Delay | Supply current per comparator |
+|---|---|---|---|
+| 200 um2 input devices, 96 um2 mirror loads, 24 uA tail | 1.3 mV | 58 to 61 ns | about 27 uA |
+| 80 um2 input devices, 6 um2 mirror loads, 26 uA tail, as committed | 4.2 and 4.8 mV | 11.0 ns | 29 uA |
+| preamplifier ahead of the committed stage: 150 um2 pair on 10 uA with low-threshold diode loads, then an 8 um2 pair | 3.7 and 4.1 mV | 16.6 ns | 35 to 38 uA |
+
+The preamplifier gave a gain of only 2.0 at tt. Its diode loads must carry a large overdrive for gain, and their output then sits at 0.82 V, which leaves the second stage's tail only 0.23 V. More gain from a higher load voltage would starve that tail at ss_cold, and the extra 10 uA in each comparator already puts the power bench near 360 uW at tt.
+
+A design that meets 1.5 mV needs a preamplifier with a gain of about 5 whose output stays near 0.25 V, such as a wide pair in weak inversion (W/L about 50 at 5 uA) on res_high_po loads of about 50 kohm, whose mismatch refers only about 0.25 mV to the input. Its output pole then allows the next stage's pair only about 40 fF of gate, or about 4 um2, so that stage's own offset must be divided by the full gain. It also needs the comparators' tails cut from 26 uA to pay for the preamplifiers' current. This is not built, and the comparators stay as committed, with 4.2 and 4.8 mV.
+
+## Bench figures on the committed circuit
+
+The table gives each bench's figures at each corner on the schematic (`signoff sim signoff/bunvic.toml BENCH --corner CORNER --schematic`). The core's layout had not yet been redrawn to the amplifier, so no figure here comes from an extracted layout. The power row applies at tt alone.
+
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pm_deg, worst of 0.1, 0.85 and 1.6 V | loop | 83.7 | 94.0 | 74.7 |
+| crossover at 1.6 V input | loop | 4.08 MHz | 5.18 MHz | 3.36 MHz |
+| delay_ns | comparator | 11.02 | 11.91 | 10.28 |
+| supply_uw | power | 326.6 | 294.2 | 364.3 |
+| period_rms_pct, estimate from .noise | jitter | 0.043 | 0.039 | 0.052 |
+| least_margin_mv, whole circuit | margin | 64.0 | 60.4 | 10.0 |
+| least margin of the amplifier | margin | 80.2 | 68.1 | 71.4 |
+| least margin of comparator H at its trip | margin | 236.2 | 60.4 | 374.4 |
+| least margin of comparator L at its trip | margin | 324.7 | 393.6 | 189.7 |
+| psrr_db, 1 MHz | supply | 1.50 | 1.42 | 1.64 |
+| psrr_100k_db | supply | 15.6 | 14.4 | 16.8 |
+| psrr_charge_db, 1 MHz | supply | 20.3 | 20.7 | 20.3 |
+| f_supply_pct, static estimate | supply | 0.136 | 0.147 | 0.154 |
+
+The whole circuit's least margin at ff_hot is the mirror's level shift diode XPD at 0.1 V input, which signoff/pending already lists. The amplifier's and comparators' least margins come from the margin bench's operating points, grouped by block.
