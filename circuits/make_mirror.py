@@ -90,10 +90,11 @@ def netlist() -> str:
         nfet("XNKR", "SINKREF", "SINKREF", "VSS", 4, 4),
         nfet("XNK", "G", "SINKREF", "VSS", 1, 4) + " $ a quarter of XNKR",
         "",
-        "* start-up clamp",
-        "* A regular-threshold diode from G to MIN pulls G down when MIN falls far below it,",
-        "* because the shift alone holds no current at zero input and would never start.",
-        pfet("XCL", "MIN", "MIN", "G", "VDD", 1, 1, "pfet_01v8") + " $ off in operation, G - MIN stays near 0.15 V",
+        "* start-up",
+        "* Pull G to VSS while MIN is far below it, because the shift's sink and the input",
+        "* current alone take over 40 us to move 100 pF of unit gates at 0.1 V input. The",
+        "* regular threshold keeps the device off in operation, where G - MIN stays under 0.35 V.",
+        pfet("XST", "VSS", "MIN", "G", "G", 4, 0.5, "pfet_01v8") + " $ body on G for full drive at ss_cold, off in operation",
     ]
 
     # Banks

@@ -83,10 +83,11 @@ XUK SINKREF G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.
 XNKR SINKREF SINKREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNK G SINKREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of XNKR
 
-* start-up clamp
-* A regular-threshold diode from G to MIN pulls G down when MIN falls far below it,
-* because the shift alone holds no current at zero input and would never start.
-XCL MIN MIN G VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation, G - MIN stays near 0.15 V
+* start-up
+* Pull G to VSS while MIN is far below it, because the shift's sink and the input
+* current alone take over 40 us to move 100 pF of unit gates at 0.1 V input. The
+* regular threshold keeps the device off in operation, where G - MIN stays under 0.35 V.
+XST VSS MIN G G sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body on G for full drive at ss_cold, off in operation
 
 * bank A, base leg
 XUAB01 SAB G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
