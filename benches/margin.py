@@ -26,6 +26,10 @@ TRIP_STEPS = 16
 # Skip the latch and its drivers, which are logic
 LOGIC = ("xdut.xlat.*",)
 
+# Read bank A's off trim legs in this case, against the charge current
+LEAK_CASE = "vin 0.1 V, code 0, VCAP 0.3 V, charging"
+OFF_LEGS = "xdut.xcore.xmir.xsa[0-4]"
+
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*@(m\.\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
 CASE_LINE = re.compile(r"^\s*margin case (\d+)\s*$")
@@ -109,8 +113,8 @@ def case_lines(number: int, case: Case, vdd: float) -> list[str]:
     """Set the sources of one case and solve its operating point."""
     charging = case.state == "charging"
     levels = {
-        "vfchg": 0.0 if charging else vdd,
-        "vfchgb": vdd if charging else 0.0,
+        "vfchg": vdd if charging else 0.0,
+        "vfchgb": 0.0 if charging else vdd,
         "vfdis": 0.0 if charging else vdd,
         "vfdisb": vdd if charging else 0.0,
     }
@@ -169,6 +173,7 @@ def print_lines(devices: list[Device], node_names: list[str]) -> list[str]:
         lines.append("print " + " ".join(expressions[start:start + 16]))
     for start in range(0, len(node_names), 16):
         lines.append("print " + " ".join(f"v({name})" for name in node_names[start:start + 16]))
+    lines.append("print i(vfcap)")
     return lines
 
 
@@ -185,7 +190,7 @@ def read_cases(log_text: str) -> dict[int, dict[str, float]]:
     """Values printed after each case marker, keyed by device and parameter or by node."""
     results: dict[int, dict[str, float]] = {}
     current = None
-    node_line = re.compile(r"^\s*v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+    node_line = re.compile(r"^\s*([vi])\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
     for line in log_text.splitlines():
         marker = CASE_LINE.match(line)
         if marker:
@@ -200,7 +205,7 @@ def read_cases(log_text: str) -> dict[int, dict[str, float]]:
             continue
         node = node_line.match(line)
         if node:
-            results[current][f"v({node.group(1).lower()})"] = float(node.group(2))
+            results[current][f"{node.group(1).lower()}({node.group(2).lower()})"] = float(node.group(3))
     return results
 
 
@@ -273,9 +278,21 @@ def main() -> int:
             current = 1e6 * abs(results[0][f"{device.name}[id]"])
             print(f"margin: bias {path} carries {current:.3f} uA", flush=True)
 
+    # Report the off legs' leakage against the charge current
+    number = [case.name for case in all_cases].index(LEAK_CASE)
+    values = results[number]
+    legs = [device for device in devices if fnmatch(short_name(device.name), OFF_LEGS)]
+    if len(legs) != 5 or "i(vfcap)" not in values:
+        print(f"margin: off legs or charge current missing in {LEAK_CASE}", file=sys.stderr)
+        return 1
+    leaks = [abs(values[f"{device.name}[id]"]) for device in legs]
+    output = abs(values["i(vfcap)"])
+    print(f"margin: charge current {1e9 * output:.3f} nA at {LEAK_CASE}, off legs {', '.join(f'{1e12 * leak:.3g}' for leak in leaks)} pA", flush=True)
+
     margin, name, case_name, vds, vdsat = least
     print(f"margin: least margin {margin:.1f} mV in {name} at {case_name} (|Vds| {vds:.4f} V, |Vdsat| {vdsat:.4f} V)")
     print(f"least_margin_mv = {margin:.2f}")
+    print(f"offleg_leak_pct = {100.0 * sum(leaks) / output:.3g}")
     return 0
 
 

@@ -55,7 +55,7 @@ set num_threads=1
 
 
 def control_steps(vdd: float) -> str:
-    """Type out the operating points: every code charging and discharging, then the off legs at 0.1 V."""
+    """Type out the operating points: every code charging and discharging."""
     lines = []
     for code in range(CODES):
         for bit in range(5):
@@ -69,29 +69,18 @@ def control_steps(vdd: float) -> str:
             f'echo "discharge {code} $&i(vhold)"',
         ]
 
-    # Read the off legs' leakage at 0.1 V, code 0, charging
-    lines += [f"alter VT{bit} dc=0" for bit in range(5)]
-    lines += [f"alter VCHG dc={vdd:g}", f"alter VCHGB dc=0", f"alter VDIS dc=0", f"alter VDISB dc={vdd:g}", "alter VIN dc=0.1", "op"]
-    lines.append('echo "output_at_0v1 $&i(vhold)"')
-    for bit in range(5):
-        lines.append(f'echo "leak {bit} $&@m.xcore.xmir.xsa{bit}.msky130_fd_pr__nfet_01v8_lvt[id]"')
     return "\n".join(lines)
 
 
-def read_values(log: Path) -> tuple[dict, dict, float, list]:
-    charge, discharge, leaks = {}, {}, []
-    output = None
+def read_values(log: Path) -> tuple[dict, dict]:
+    charge, discharge = {}, {}
     for line in log.read_text().splitlines():
         words = line.split()
         if len(words) == 3 and words[0] in ("charge", "discharge"):
             (charge if words[0] == "charge" else discharge)[int(words[1])] = abs(float(words[2]))
-        elif len(words) == 3 and words[0] == "leak":
-            leaks.append(abs(float(words[2])))
-        elif len(words) == 2 and words[0] == "output_at_0v1":
-            output = abs(float(words[1]))
-    if len(charge) != CODES or len(discharge) != CODES or output is None or len(leaks) != 5:
+    if len(charge) != CODES or len(discharge) != CODES:
         raise SimulationError(f"missing operating points in {log}")
-    return charge, discharge, output, leaks
+    return charge, discharge
 
 
 def worst_step(currents: dict) -> tuple[float, bool]:
@@ -110,7 +99,7 @@ def main() -> int:
     text = DECK.format(header=corner.header, netlist=corner.netlist, core=core, vdd="{vdd}", steps=control_steps(corner.vdd))
     try:
         log = run_deck(text, corner.folder, "trim_dnl")
-        charge, discharge, output, leaks = read_values(log)
+        charge, discharge = read_values(log)
     except SimulationError as problem:
         print(f"trim_dnl: {problem}", file=sys.stderr)
         return 1
@@ -125,9 +114,6 @@ def main() -> int:
     print(f"dnl_lsb = {worse:.5f}")
     print(f"monotonic = {int(all(value[1] for value in results.values()))}")
 
-    # Report the off legs against the output at 0.1 V
-    print(f"trim_dnl: output {1e9 * output:.3f} nA at 0.1 V, code 0, off legs {', '.join(f'{1e12 * leak:.2f}' for leak in leaks)} pA", flush=True)
-    print(f"offleg_leak_pct = {100.0 * sum(leaks) / output:.3g}")
     return 0
 
 
