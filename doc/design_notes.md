@@ -76,7 +76,7 @@ The first mirror switched each trim leg's cascode gate to VDD, and the off low-t
 
 ## Trim steps
 
-The trim_dnl bench reads static charge and discharge currents at every code at 1.2 V in one run, and prints the off legs' leakage at 0.1 V input, code 0, as offleg_leak_pct until the margin bench carries it. Both banks are monotonic at every corner (trim_dnl bench, schematic).
+The trim_dnl bench reads static charge and discharge currents at every code at 1.2 V in one run. The off legs' leakage at 0.1 V input, code 0, is now printed by the margin bench as offleg_leak_pct (see the entries below). Both banks are monotonic at every corner (trim_dnl bench, schematic).
 
 | Corner | Worst step | Off-leg leakage |
 |---|---|---|
@@ -92,4 +92,84 @@ The power bench runs one 10 us transient of the whole converter. Its run took 7.
 
 ## Start-up from zero input current is slow
 
-The mirror gate carries about 90 pF of unit gates, and at 0.1 V input the signal current moves it only slowly. The start-up bench's new case selects the input, which rises from 0 to 0.1 V after the supply, and gave no output edge within 20 us at tt (startup bench, tt, schematic). The cases at 1.2 V gave first edges of 0.26 to 8.4 us, against 1.4 us or less with the first mirror. A regular-threshold clamp from G to MIN (XCL) pulls G down while MIN is far below it, but the shift's own sink of a quarter unit cannot move the gate at 1.25 uA. This is still open.
+The mirror gate carries about 90 pF of unit gates, and at 0.1 V input the signal current moves it only slowly. The start-up bench's new case selects the input, which rises from 0 to 0.1 V after the supply, and gave no output edge within 20 us at tt (startup bench, tt, schematic). The cases at 1.2 V gave first edges of 0.26 to 8.4 us, against 1.4 us or less with the first mirror. A regular-threshold clamp from G to MIN (XCL) pulls G down while MIN is far below it, but the shift's own sink of a quarter unit cannot move the gate at 1.25 uA. The next entry closes it.
+
+## Start-up pull-down on the mirror gate
+
+The clamp XCL fed MIN, so it could never pull the gate down faster than the input current itself. The first cut also gave no output edge in any start-up case at ss_cold, including the 1.2 V cases, because the gate stuck at 1.22 V with MIN at 1 mV and the follower starved (startup bench, ss_cold, schematic). XCL is replaced by XST, a regular-threshold pfet_01v8 of W/L = 4/0.5 from G to VSS with its gate on MIN and its body on G. It conducts only while MIN sits a regular threshold below G, which happens at start-up and never in operation, where G - MIN stays below 0.35 V. Its body on G gives it full drive at ss_cold, where a body on VDD left it too weak. XST needs its own n-well tied to G in the drawn core. A wider XST (W = 16 um) left the zero-current case without an edge at ss_cold, so keep this size.
+
+| Corner | First output edge, worst case | XST current at 0.1 V input | XST current at 1.6 V input |
+|---|---|---|---|
+| tt | 5.59 us | 1.9e-3 pA | 0.07 pA |
+| ss_cold | 18.18 us | 1.5e-6 pA | 4.0e-5 pA |
+| ff_hot | 1.59 us | 4.0 pA | 0.18 nA |
+
+The edges come from the startup bench and the XST currents from the margin bench's operating points at code 0 (schematic). XST's current leaves G, not MIN, so it shifts the level shift's balance and never reaches the output.
+
+## Mirror settles too slowly after a select change
+
+A select change from 1.2 to 0.3 V input (15 to 3.75 uA) left the mirror's charge current 221% high 5 us later, and within 0.1% only after 81 us. From 0.3 to 0.1 V input the current was 162% high after 5 us and within 0.1% after 139 us (scratch transient of the front end with VCAP held at 0.5 V, code 16, tt, schematic). The gate node G carries about 125 pF and is driven only by the level shift, whose diode and sink carry a few nA at 0.1 V input.
+
+Even a diode-connected mirror cannot meet 0.1% within the logic's 5 us wait with these unit gates. With G tied straight to MIN in a scratch copy, the error 5 us after the change is still the following (schematic, same deck).
+
+| Corner | 15 to 3.75 uA, error at 5 us | within 0.1% after | 3.75 to 1.27 uA, error at 5 us | within 0.1% after |
+|---|---|---|---|---|
+| tt | 3.4% | 9.5 us | 14% | 16.8 us |
+| ss_cold | 1.6% | 8.0 us | 10% | 14.7 us |
+| ff_hot | 6.6% | 11.5 us | 21% | 19.9 us |
+
+The time constant is C_G·n·Vt/I, about 1.2 us at 3.75 uA and 3.3 us at 1.27 uA at tt, so the wait or the unit gate area must change. Three other drives of G were tried in scratch copies. A capacitor of 1 to 10 pF from G to MIN with a release diode from MIN into G reached 0.1% after 13 to 28 us, but MIN parked near G after each large step and took the rest of that time to return. Two input units feeding G through a diode to MIN settled within 11 and 21 us at tt, close to the diode-connected mirror, but that shift is one Vsg, 0.67 V at ss_cold and 1.6 V input, which left the amplifier's follower in triode. A diode from VDD feeding the shift node collapsed at ss_cold. None of these is in the netlist. This is still open.
+
+## Level shift diode margin
+
+XPD still keeps only 9.2 mV of margin at ff_hot and 0.1 V input (margin bench, schematic). The diode must carry enough current density to keep 50 mV at 1.25 uA, yet its Vsg at 20 uA must stay below the copy units' threshold, and the current spans 16 to 1. Three fixes were tried. A denser diode (W/L = 0.8) left the copy units 29 mV at 1.6 V. A diode from VDD feeding SHIFT in place of the copy units gave XPD 79 mV at ff_hot, but its current collapsed at ss_cold. A diode of W/L = 10/15 with its body on G, whose forward bias flattens its Vsg, reached 40 mV for XPD and 56 mV for the copy units at ff_hot, but lowered XPD's Vsg by 0.1 V at ss_cold, which took the amplifier's follower to -12.6 mV at 1.6 V input. A sink that grows with the square root of the current would close the gap and is the next step. This is still open.
+
+## Discharge sink mismatch
+
+The charge ratio (bank A's current over the current in Rs) and the discharge path (the ramp sink's current over the current in Rs) were read at 1.2 V input, code 16, from 30 draws at tt with MC_MM_SWITCH=1 and seeds 1 to 30, one ngspice run per seed (scratch deck of the front end and ramp, schematic). The single sink devices of W/L = 20/2 gave the discharge path 1.19% sigma. Each side of the sink mirror is now 16 separate units of W/L = 10/16. Its total W/L stays 10, so its headroom is unchanged.
+
+| Ratio | Sigma at most | First sink | Sink of 16 units |
+|---|---|---|---|
+| charge ratio | 0.25% | 0.144% | 0.143% |
+| discharge path | 0.25% | 1.193% | 0.223% |
+
+The sink keeps 183 mV of margin at ss_cold with VCAP at 0.3 V and 1.6 V input (margin bench, schematic).
+
+## Margin bench forced the ramp states the wrong way round
+
+The margin bench drove CHG low and CHG_B high in its charging case, so both currents went to their dumps, and in its discharging case both went into VCAP. The levels now match the latch (CHG high while charging, DIS high while discharging). With the right states a first resize of the sink, 8 units of W/L = 8/16 a side, read only 27.7 mV at ff_hot and 1.6 V input, which set the final W/L of 10 a side (116 mV). The off-leg leakage now reads against the real charge current.
+
+## Off-leg leakage in the margin bench
+
+The margin bench prints offleg_leak_pct, the leakage of bank A's five off legs at 0.1 V input, code 0, VCAP 0.3 V, charging, as a share of the charge current. The trim_dnl bench no longer prints it.
+
+| Corner | Charge current | Off legs together | offleg_leak_pct |
+|---|---|---|---|
+| tt | 940 nA | 7.0e-5 pA | 7.4e-9 % |
+| ss_cold | 846 nA | 2.9e-11 pA | 3.4e-15 % |
+| ff_hot | 1037 nA | 36.7 pA | 0.0035 % |
+
+## Charge injected at each steering edge
+
+The charge switches work as followers, so ICH steps at each edge, and so does the sink's node SINK. The charge that each edge injects into VCAP was read from a transient of the whole converter at 1.2 V input, code 16, with a 0.2 ns step. Straight lines fitted to VCAP from 250 to 30 ns before and 60 to 300 ns after each edge give the step at the edge, and 24.9 pF turns it into charge (scratch deck, schematic).
+
+| Corner | Edge | VCAP step | Charge |
+|---|---|---|---|
+| tt | charging starts | +2.17 mV | +54 fC |
+| tt | discharging starts | +1.15 mV | +29 fC |
+| ss_cold | charging starts | +1.09 mV | +27 fC |
+| ss_cold | discharging starts | +0.44 mV | +11 fC |
+
+At charging start ICH falls from 0.78 to 0.65 V and SINK rises from 0.30 to 0.95 V at tt. Both steps push VCAP up by about 0.8% of the 0.4 V swing in each period, which the trim calibrates out at 1.2 V and which moves the offset slightly with input.
+
+## Saturation margin by corner
+
+Every figure below comes from the margin bench on the schematic.
+
+| Corner | Least margin | Device | Least mirror device |
+|---|---|---|---|
+| tt | 64.0 mV | XUA0_01, unit of trim leg 0 | XUA0_01, 64.0 mV, 1.6 V, code 31 |
+| ss_cold | 15.0 mV | XCMPH.XTAIL, comparator H's tail at its trip | XUA0_01, 61.6 mV, 1.6 V, code 31 |
+| ff_hot | -169.2 mV | XCORE.XOTA.XL3, amplifier load cascode at 0.1 V | XPD, 9.2 mV, 0.1 V |
+
+At ff_hot the amplifier's load cascodes XL3 and XL4 read -169.2 and -89.0 mV at 0.1 V input, and at ss_cold comparator H's tail reads 15.0 mV at its trip. These belong to the amplifier and comparator rework.
