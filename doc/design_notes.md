@@ -173,3 +173,19 @@ Every figure below comes from the margin bench on the schematic.
 | ff_hot | -169.2 mV | XCORE.XOTA.XL3, amplifier load cascode at 0.1 V | XPD, 9.2 mV, 0.1 V |
 
 At ff_hot the amplifier's load cascodes XL3 and XL4 read -169.2 and -89.0 mV at 0.1 V input, and at ss_cold comparator H's tail reads 15.0 mV at its trip. These belong to the amplifier and comparator rework.
+
+## Figures of this revision
+
+Each figure below comes from `signoff sim signoff/bunvic.toml BENCH --corner C` on the schematic with the start-up pull-down and the sink of 16 units a side.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| margin | least_margin_mv | 64.0 | 15.0 | -169.2 |
+| margin | offleg_leak_pct | 7.4e-9 | 3.4e-15 | 0.0035 |
+| trim_dnl | dnl_lsb | 0.00088 | 0.00238 | -0.00062 |
+| trim_dnl | monotonic | 1 | 1 | 1 |
+| startup | first_edge_us | 5.59 | 18.18 | 1.59 |
+| loop | pm_deg, worst of 0.1, 0.85 and 1.6 V | 92.9 | 103.3 | 77.7 |
+| power | supply_uw | 299.7 | 268.2 | 336.9 |
+| trim | f_1v2_khz, code 14 | 720.51 | | |
+| trim | err_untrimmed_pct | 3.43 | | |
