@@ -24,7 +24,7 @@ def main() -> int:
         # Hold the code at both ends, side by side
         with ThreadPoolExecutor(len(ENDS)) as pool:
             values = list(pool.map(lambda temp: measure_period(corner, selection.code, SELECTION_VOLTS, temp=temp,
-                                                               periods=SELECTION_PERIODS), ENDS))
+                                                               periods=SELECTION_PERIODS, estimate=selection.period), ENDS))
         drifts = [100.0 * (reference / value - 1.0) for value in values]
         for temp, value in zip(ENDS, values):
             print(f"drift: {1e-3 / value:.3f} kHz at {temp:g} C", flush=True)

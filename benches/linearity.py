@@ -25,7 +25,8 @@ def main() -> int:
 
         # Convert nine inputs at that code, side by side
         with ThreadPoolExecutor(WORKERS) as pool:
-            periods = list(pool.map(lambda vin: measure_period(corner, selection.code, float(vin), select="in", periods=POINT_PERIODS), INPUTS))
+            periods = list(pool.map(lambda vin: measure_period(corner, selection.code, float(vin), select="in", periods=POINT_PERIODS,
+                                                               estimate=selection.period * 1.2 / vin), INPUTS))
         frequencies = [1.0 / period for period in periods]
         for vin, period in zip(INPUTS, periods):
             print(f"linearity: {vin:.4f} V gives {1e-3 / period:.3f} kHz", flush=True)

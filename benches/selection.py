@@ -31,11 +31,13 @@ class Selection:
         return self.periods[self.code]
 
 
-def run_periods(corner, codes, temp=None, vin=SELECTION_VOLTS, select="12", periods=SELECTION_PERIODS) -> dict[int, float]:
-    """Periods of several codes on transistors, simulated side by side."""
+def run_periods(corner, codes, model, temp=None) -> dict[int, float]:
+    """Periods of several codes at 1.2 V on transistors, simulated side by side, each as long as the model's period asks."""
+    def run(code):
+        return measure_period(corner, code, SELECTION_VOLTS, temp=temp, periods=SELECTION_PERIODS, estimate=model.period(code))
+
     with ThreadPoolExecutor(min(WORKERS, len(codes))) as pool:
-        results = pool.map(lambda code: measure_period(corner, code, vin, select=select, temp=temp, periods=periods), codes)
-        return dict(zip(codes, results))
+        return dict(zip(codes, pool.map(run, codes)))
 
 
 def nearest(periods: dict[int, float], model_code: int) -> int:
@@ -55,7 +57,7 @@ def select_code(corner, temp=None, extra_codes=(), report=print) -> Selection:
 
     # Measure the model's code and its neighbours
     window = [code for code in (model_code - 1, model_code, model_code + 1) if 0 <= code <= LAST_CODE]
-    periods = run_periods(corner, sorted(set(window) | set(extra_codes)), temp=temp)
+    periods = run_periods(corner, sorted(set(window) | set(extra_codes)), model, temp=temp)
 
     # Widen while the nearest code is at an end
     while len(window) < MOST_CODES:
@@ -68,7 +70,7 @@ def select_code(corner, temp=None, extra_codes=(), report=print) -> Selection:
             break
         for code in window:
             if code not in periods:
-                periods.update(run_periods(corner, [code], temp=temp))
+                periods.update(run_periods(corner, [code], model, temp=temp))
     for code in sorted(periods):
         report(f"code {code:2d} gives {1e-3 / periods[code]:.2f} kHz on transistors")
     kept = nearest({code: periods[code] for code in window}, model_code)

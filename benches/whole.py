@@ -150,10 +150,16 @@ def run_deck(text: str, folder: Path, name: str) -> Path:
 
 
 def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10,
-                   step: float = TIME_STEP) -> float:
-    """Period of the whole converter at one code, from a transient of about ten periods."""
-    estimate = expected_period(vin, code)
-    tstop = (periods + 1.5) * estimate * 1.3
+                   step: float = TIME_STEP, estimate: float | None = None) -> float:
+    """Period of the whole converter at one code, from a transient of about ten periods.
+
+    Give an estimate of the period from a run of this corner to shorten the
+    transient, which otherwise allows for the nominal gain's spread over the corners.
+    """
+    if estimate is None:
+        tstop = (periods + 1.5) * expected_period(vin, code) * 1.3
+    else:
+        tstop = (periods + 1.2) * estimate * 1.15
     tag = f"{select}_{vin:g}_{code}_{step * 1e9:g}ns" + ("" if temp is None else f"_{temp:g}C")
     wave = corner.folder / f"{tag}.fout"
     run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step), corner.folder, tag)

@@ -63,22 +63,22 @@ XNDP DUMPP DUMPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 
 * timing capacitor
 * 16 units of cap_mim_m3_1, about 1.5 pF each, for a common-centroid array
-* 24.9 pF in all centres the untrimmed spread of the kit's corners on K = 0.968, loop delay included
-XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
-XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.65 l=27.65 $ 1.56 pF
+* 23.9 pF in all centres the untrimmed spread of the kit's corners, loop delay and extracted core included, on the trim
+XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
 
 .ends vfc_ramp
