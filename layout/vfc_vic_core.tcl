@@ -54,7 +54,7 @@ set leg_switches {
     {1 0.15 T0 YA0 ICH} {2 0.15 T1 YA1 ICH} {4 0.15 T2 YA2 ICH} {8 0.15 T3 YA3 ICH} {16 0.15 T4 YA4 ICH}
     {1 0.15 T0 YB0 ISK} {2 0.15 T1 YB1 ISK} {4 0.15 T2 YB2 ISK} {8 0.15 T3 YB3 ISK} {16 0.15 T4 YB4 ISK}
 }
-set start_clamp {{1 1 MIN G MIN}}
+set start_pull {{4 0.5 MIN G VSS}}
 set level_shift {{2 5 MIN SHIFT VSS} {10 5 G SHIFT G}}
 
 # Resistors
@@ -498,14 +498,15 @@ group_open $pair_body
 pattern_rows pair pfet_01v8_lvt $pair_unit $pair_pattern pair_nets_of $pair_body n $pair_tap_every
 group_close nwell
 
-# Mirror start-up clamp
-puts "vfc_vic_core: start-up clamp"
-group_open VDD
+# Mirror start-up pull-down
+# Its body sits on G, so it gets a well of its own.
+puts "vfc_vic_core: start-up pull-down"
+group_open G
 set items {}
-foreach device $start_clamp {
-    lappend items [transistor clamp_[llength $items] pfet_01v8 {*}$device]
+foreach device $start_pull {
+    lappend items [transistor start_[llength $items] pfet_01v8 {*}$device]
 }
-row [with_taps VDD n $items]
+row [with_taps G n $items]
 group_close nwell
 
 # Mirror level shift

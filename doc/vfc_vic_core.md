@@ -6,7 +6,7 @@ The drawn core holds the voltage-to-current amplifier vfc_ota, the follower vfc_
 
 ## Design
 
-The core is laid out in two columns of guarded groups. The amplifier column on the left holds Rs, the Miller network, the amplifier and the follower, and the mirror's level shift and start-up clamp. The mirror column on the right holds the leg switches, the cascodes and the unit array. The groups of each column are stacked from the bottom up.
+The core is laid out in two columns of guarded groups. The amplifier column on the left holds Rs, the Miller network, the amplifier and the follower, and the mirror's level shift and start-up pull-down. The mirror column on the right holds the leg switches, the cascodes and the unit array. The groups of each column are stacked from the bottom up.
 
 | Column | Group | Contents | Guard |
 |---|---|---|---|
@@ -15,7 +15,7 @@ The core is laid out in two columns of guarded groups. The amplifier column on t
 | amplifier | amplifier NMOS | fold sinks and second-stage sink as a Latin square of three rows with dummies, the NMOS cascodes, the shift's sink mirror and the follower | p-tap ring on VSS, taps between the sink units |
 | amplifier | amplifier PMOS | five tail units, tail cascode, mirror load and second stage | n-tap ring on VDD, a tap every three devices |
 | amplifier | input pair | ten units of W/L = 20/4 a side in two rows in common-centroid form, with dummies | n-tap ring on its own well, a tap every four units |
-| amplifier | start-up clamp | XCL | n-tap ring on VDD |
+| amplifier | start-up pull-down | XST, whose body sits on G | n-well and n-tap ring on G |
 | amplifier | level shift | XPF and XPD, whose bodies sit on SHIFT | n-well and n-tap ring on SHIFT |
 | mirror | leg switches | the ten trim switches | p-tap ring on VSS |
 | mirror | mirror cascodes | each leg's cascode split into units of 9 um by 0.75 um, leg after leg in two rows, with a dummy at each row's ends | n-tap ring on VDD, taps every eight units |
@@ -49,7 +49,7 @@ The loop bench benches/core_loop.sp simulates the extracted core alone with the 
 
 ## Results
 
-The figures come from `signoff run signoff/vfc_vic_core.toml` on this revision, with the reworked amplifier and the mirror of 215 unit devices.
+The figures come from `signoff run signoff/vfc_vic_core.toml` on this revision, with the reworked amplifier, the mirror of 215 unit devices and its start-up pull-down.
 
 | Figure | Value |
 |---|---|
@@ -60,12 +60,12 @@ The figures come from `signoff run signoff/vfc_vic_core.toml` on this revision, 
 
 | Phase margin, extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.1 V input | 77.4 deg | 87.2 deg | 68.9 deg |
-| 0.85 V input | 81.6 deg | 96.0 deg | 65.8 deg |
-| 1.6 V input | 83.6 deg | 99.9 deg | 66.6 deg |
-| crossover at 1.6 V | 3.83 MHz | 5.03 MHz | 3.14 MHz |
+| 0.1 V input | 77.4 deg | 87.2 deg | 69.0 deg |
+| 0.85 V input | 81.7 deg | 96.0 deg | 65.9 deg |
+| 1.6 V input | 83.6 deg | 99.9 deg | 66.7 deg |
+| crossover at 1.6 V | 3.83 MHz | 5.02 MHz | 3.14 MHz |
 
-The same bench on the schematic of the core (`signoff sim signoff/vfc_vic_core.toml loop --schematic`) gives 83.9, 94.2 and 74.9 degrees at the worst input of each corner, so the drawn core's wiring costs up to 9.5 degrees at ff_hot.
+The same bench on the schematic of the core (`signoff sim signoff/vfc_vic_core.toml loop --schematic`) gives 83.9, 94.2 and 74.8 degrees at the worst input of each corner, so the drawn core's wiring costs up to 9.4 degrees at ff_hot.
 
 ## Planted faults
 
