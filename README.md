@@ -4,7 +4,7 @@ Bunvic is a self-calibrating voltage-to-frequency converter for on-die test in S
 
 ## Design
 
-A multiplexer selects the node under test or one of the two references, and a res_high_po divider scales it by 0.25. A folded-cascode amplifier with a Miller second stage and an NMOS follower forces that voltage across Rs, 20 kohm, so the follower carries up to 20 uA. A cascode mirror with a 5-bit trim copies the current at a ratio K of 0.75 to 1.25 to charge and discharge a MIM capacitor between 0.3 and 0.7 V. Two comparators and an RS latch turn the ramp into the output FOUT.
+A multiplexer selects the node under test or one of the two references, and a res_high_po divider scales it by 0.25. A folded-cascode amplifier with a Miller second stage and an NMOS follower forces that voltage across Rs, 20 kohm, so the follower carries up to 20 uA. A cascode mirror built of 215 identical units, with a 5-bit trim, copies the current at a ratio K = (45 + code)/60, from 0.75 to 1.267, to charge and discharge a MIM capacitor between 0.3 and 0.7 V. Its gate sits on a level shift made from the signal current, so every mirror device stays saturated from 1.25 to 25 uA. Two comparators and an RS latch turn the ramp into the output FOUT. The amplifier, the follower, Rs and the mirror form the core vfc_vic_core, which is drawn in Magic and simulated from its extraction in every whole-circuit bench.
 
 ```
  VIN ───┐
@@ -12,7 +12,7 @@ A multiplexer selects the node under test or one of the two references, and a re
  VREF03 ┘   ▲                                         │ I = VA/Rs
             │ select                           [trimmed mirror K] ◄── TRIM[4:0]
             │                                         │ K·I up, K·I down
-            │                              [steering switches]──VCAP──[24.9 pF]
+            │                              [steering switches]──VCAP──[23.9 pF]
  VREF12──[ladder]── 0.7 V, 0.3 V ──[comparator H]──[RS latch]── FOUT
                                    [comparator L]──┘     │
  CLK, RST_N ──────────────[calibration logic]◄───────────┘──► select, TRIM, DONE
@@ -29,12 +29,12 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | vfc_follower | circuits/vfc_follower.spice | NMOS follower into Rs |
 | vfc_rs | circuits/vfc_rs.spice | res_high_po and res_generic_po in series |
 | vfc_mirror | circuits/vfc_mirror.spice | 60 input units, a level shift made from the signal current, two banks of 45 base and 31 trim units, typed out by circuits/make_mirror.py |
-| vfc_vic_core | circuits/vfc_vic_core.spice | amplifier, follower, Rs and mirror, the drawn core |
-| vfc_ramp | circuits/vfc_ramp.spice | steering switches, discharge sink, 16 MIM units |
-| vfc_ladder | circuits/vfc_ladder.spice | 0.7 V and 0.3 V taps on VREF12 |
+| vfc_vic_core | circuits/vfc_vic_core.spice, layout/vfc_vic_core.tcl | amplifier, follower, Rs and mirror, drawn as described in doc/vfc_vic_core.md |
+| vfc_ramp | circuits/vfc_ramp.spice | steering switches, a discharge sink of 16 units a side, 16 MIM units |
+| vfc_ladder | circuits/vfc_ladder.spice | 0.7 V and 0.3 V taps on VREF12, wells on VREF12 |
 | vfc_comp | circuits/vfc_comp.spice | PMOS pair, biased NMOS gain stage, inverter |
 | vfc_latch | circuits/vfc_latch.spice | NOR latch, switch drivers, FOUT buffer |
-| vfc_top | circuits/vfc_top.spice | the whole converter with estimated wire loads |
+| vfc_top | circuits/vfc_top.spice | the whole converter with estimated wire loads outside the core |
 | vfc_cal | logic/vfc_cal.sv | calibration logic in SystemVerilog |
 
 ## Ports
@@ -42,7 +42,7 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VIN | analog in | node under test, 0.1 to 1.6 V, loaded by 1.2 Mohm |
+| VIN | analog in | node under test, 0.1 to 1.6 V, loaded by 1.23 Mohm |
 | VREF12 | analog in | 1.2 V bench reference, calibration input and ladder |
 | VREF03 | analog in | 0.3 V bench reference, zero-scale input |
 | IBIAS | analog in | 10 uA bench current into the converter (net NB of vfc_top) |
@@ -50,13 +50,17 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | RST_N | digital in | asynchronous reset, active low, calibration starts on release |
 | FOUT | digital out | square wave, 600 kHz/V after DONE |
 | DONE | digital out | calibration finished, the multiplexer then selects VIN |
-| ERROR | digital out | kept count outside 438 to 450, no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |
+| ERROR | digital out | kept count outside 438 to 451 (abs(9·count − 4000) over 59), no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |
 | TRIM[4:0] | digital out | selected code |
 | OFFSET[11:0] | digital out | eight-period count at 0.3 V |
 
 ## Calibration
 
-After reset the logic selects VREF12, sets code 16 and waits 5 us. Each step applies a code on a FOUT edge and counts CLK over the next eight periods. A higher code gives a higher frequency and a lower count. Five binary steps are followed by one step at the other code that brackets the target, and the logic keeps the nearer of the two by abs(9·count − 4000), which puts the target at exactly 720 kHz. It then selects VREF03, waits 5 us and stores the eight-period count as OFFSET. Last it selects VIN, waits 5 us so that the converter settles on the node under test, raises DONE and stops its own clock.
+After reset the logic selects VREF12, sets code 16 and waits 5 us. Each step applies a code on a FOUT edge and counts CLK over the eight periods that begin at the following edge, because the code reaches the mirror 50 to 75 ns after the edge that applies it. A higher code gives a higher frequency and a lower count. Five binary steps are followed by one step at the other code that brackets the target, and the logic keeps the nearer of the two by abs(9·count − 4000), which puts the target at exactly 720 kHz. It then selects VREF03, waits 5 us and stores the eight-period count as OFFSET. Last it selects VIN, waits 5 us so that the converter settles on the node under test, raises DONE and stops its own clock.
+
+## Input resistance
+
+VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operating point of vfc_mux and vfc_divider). The calibration runs on VREF12, so the resistance of the node's source divides with the input and is not calibrated out. Each kohm of source resistance lowers the gain by 0.081%.
 
 ## Results
 
@@ -93,12 +97,14 @@ make setup
 make all cal CORNER=tt
 ```
 
-`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic and the pytest cases (`make test`), and `make cal` runs the trim search on transistors at the corner that you name. The test command alone is `make test`.
+`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic and the pytest cases (`make test`), and `make cal` draws the core and runs the trim bench on the extracted core at the corner that you name. The test command alone is `make test`.
 
 | Target | Does |
 |---|---|
 | sim | power and start-up benches of the whole converter at CORNER |
 | cal | the trim search on the whole converter at CORNER |
+| crossings | margin, trim step, comparator and loop benches at the seven crossings of the corners, outside CI |
+| mismatch-check | the transfer model against whole-circuit transients of three mismatch samples at tt, outside CI |
 | logic | the co-simulation libraries and the logic's Icarus benches |
 | test | the logic's Icarus benches and the pytest cases |
 | core | the drawn core's layout and its picture, see doc/vfc_vic_core.md |
@@ -108,4 +114,4 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors 
 
 ## What is not built yet
 
-The Verilog-A model, the mismatch run, the logic's bench around the model, the OpenROAD flow, the planted circuit and logic faults and the datasheet are not built yet. The make targets model and datasheet do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. The converter's own benches still simulate the core's schematic, while signoff/vfc_vic_core.toml signs off its drawn layout.
+The Verilog-A model, the logic's bench around the model, the OpenROAD flow, the planted model and logic faults, the second range and the datasheet are not built yet. The make targets model, datasheet and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. Three design goals are missed and stay open there: the saturation margin of the mirror's level shift at ff_hot, the supply rejection of 40 dB at 1 MHz, and the comparators' mismatch budget. The mirror also settles far more slowly than the logic's 5 us waits after a select change, which is listed as well.
