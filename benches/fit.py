@@ -96,6 +96,11 @@ def bias_and_thresholds(ports) -> list[str]:
     ]
 
 
+def thresholds_and_control(ports) -> list[str]:
+    """Bias, ladder and comparators, then the start of the control section."""
+    return ["", *bias_and_thresholds(ports), "", ".control", "set num_threads=1"]
+
+
 def static_deck(corner, ports, passes, temp) -> str:
     """The converter at 1.2 V with its ramp state forced and VCAP held."""
     lines = ["* converter held static", blocks_text(corner, ports, temp)]
@@ -127,11 +132,7 @@ def static_deck(corner, ports, passes, temp) -> str:
         "VDIS dis 0 0",
         "VDISB dis_b 0 0",
         f"VCAP vcap 0 dc {RAMP_MIDDLE} ac 1",
-        "",
-        *bias_and_thresholds(ports),
-        "",
-        ".control",
-        "set num_threads=1",
+        *thresholds_and_control(ports),
     ]
     for label in passes:
         lines += draw_lines(label)
@@ -228,14 +229,10 @@ def delay_deck(corner, ports, passes, temp) -> str:
         "* ramp at the converter's slope, held still to find the trip points",
         "VSTILL vcap vramp dc 0",
         f"VRAMP vramp 0 pwl({pwl})",
-        "",
-        *bias_and_thresholds(ports),
-        "",
-        ".control",
-        "set num_threads=1",
+        *thresholds_and_control(ports),
     ]
 
-    # Find the trip points with every draw off, then with the sample's own
+    # Find the trip points in each pass
     for label in passes:
         lines += draw_lines(label)
         for name, tap, output in (("high", 0.7, "above_h"), ("low", 0.3, "above_l")):
