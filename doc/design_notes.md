@@ -377,3 +377,19 @@ Each figure below comes from `signoff sim signoff/bunvic.toml BENCH --corner C` 
 | power | supply_uw | 299.7 | 268.2 | 336.9 |
 | trim | f_1v2_khz, code 14 | 720.51 | | |
 | trim | err_untrimmed_pct | 3.43 | | |
+
+## Corner crossings
+
+The margin, trim step, comparator and loop benches ran once at seven crossings of the corners, outside CI (`make crossings`, benches/studies.toml, schematic core). Three crossings miss the saturation margin, all in the voltage-to-current path, and are listed in signoff/pending.
+
+| Crossing | Least margin | Worst step | Comparator delay | Least phase margin |
+|---|---|---|---|---|
+| ff, 1.89 V, -20 C | 64.7 mV | -0.0005 LSB | 10.27 ns | 86.4 deg |
+| ss, 1.71 V, 105 C | 54.3 mV | 0.0016 LSB | 11.91 ns | 80.1 deg |
+| ff, 1.71 V, 105 C | 3.8 mV, XPD at 0.1 V | 0.0005 LSB | 10.11 ns | 79.6 deg |
+| sf, 1.8 V, 27 C | 63.7 mV | 0.0019 LSB | 12.79 ns | 85.7 deg |
+| fs, 1.8 V, 27 C | 61.1 mV | -0.0007 LSB | 10.80 ns | 81.0 deg |
+| ss, passives low, 1.71 V, -20 C | 19.7 mV, follower XMF at 1.6 V | 0.0023 LSB | 11.92 ns | 53.1 deg at 1.6 V |
+| ff, passives high, 1.89 V, 105 C | 0.0 mV, XPD at 0.1 V | -0.0008 LSB | 10.27 ns | 83.7 deg |
+
+The level shift's diode XPD fails wherever the devices are fast and hot, as at ff_hot. With low resistors at ss_cold, full scale puts more current through Rs than the follower was sized for, so its drain, the mirror input, comes within 20 mV of its saturation voltage and the loop's margin drops to 53 degrees.
