@@ -64,27 +64,36 @@ VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operati
 
 ## Results
 
-Every figure below comes from the schematic, with the kit's models and estimated wire loads, in the run named in its row. None comes from an extracted layout or from a model yet.
+The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of this design, with every bench at each corner. The loop, trim, linearity, drift, power, startup and jitter benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 29 at ss_cold and 0 at ff_hot.
 
-The figures come from the `signoff run signoff/bunvic.toml` that .ci/run makes on a clean clone of this revision, with every bench at each corner. The selected code is 14 at tt, 30 at ss_cold and 0 at ff_hot.
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
-| Frequency at 1.2 V, searched code | 709.2 to 730.8 kHz | 722.39 | 718.33 | 719.45 | trim |
-| Error before trim, code 16 (stretch) | -19 to 34% | 2.91 | -18.88 | 34.20 | trim |
-| Linearity, nine points at the searched code | at most 1.5% of span | 0.405 | 0.457 | 0.327 | linearity |
-| Gain at the searched code | | 595.8 kHz/V | 592.1 kHz/V | 590.4 kHz/V | linearity |
-| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 90.5 | 101.0 | 74.4 | loop |
-| Loop crossover, 1.6 V input | | 4.2 MHz | 4.9 MHz | 3.9 MHz | loop |
-| Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.062 | 0.052 | 0.083 | jitter |
-| Wrong decisions in one search step | 0 | 0 | 0 | 0 | step |
-| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | -0.10, -0.62 | -0.04, -0.72 | -0.23, 0.10 | drift |
-| First output edge after the supply ramp, either latch state | at most 20 us | 1.08 | 1.39 | 0.92 | startup |
-| Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 6.77 | 7.33 | 6.56 | comparator |
-| Supply power at 1.6 V input, code 16 | at most 350 uW | 297.3 | | | power |
+| Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 721.08 | 715.96 | 714.14 | trim, extracted |
+| Error before trim, code 16 (stretch) | -19 to 34% | 3.39 | -17.43 | 32.58 | trim, extracted |
+| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.21 to 0.54 | | | mismatch, schematic, model |
+| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.61 to 0.70 | | | mismatch, schematic, model |
+| Linearity, nine points at the selected code | at most 1.5% of span | 0.822 | 0.821 | 0.820 | linearity, extracted |
+| Gain at the selected code | | 590.0 kHz/V | 585.7 kHz/V | 583.4 kHz/V | linearity, extracted |
+| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 77.2 | 87.0 | 65.8 | loop, extracted |
+| Loop crossover, 1.6 V input | | 3.82 MHz | 5.01 MHz | 3.13 MHz | loop, extracted |
+| Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.040 | 0.036 | 0.050 | jitter, extracted |
+| Wrong decisions in one search step | 0 | 0 | no value, see below | 0 | step, schematic |
+| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | 0.23, -1.04 | 0.16, -0.98 | 0.25, -1.01 | drift, extracted |
+| First output edge after the supply ramp, every case | at most 20 us | 3.65 | no edge in one case | 1.25 | startup, extracted |
+| Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 11.02 | 11.91 | 10.28 | comparator, schematic |
+| Least saturation margin | at least 50 mV | 64.0 | 60.4 | 10.2 | margin, schematic |
+| Off trim legs' leakage at 0.1 V | at most 0.1% | 7e-9 | 3e-15 | 0.0034 | margin, schematic |
+| Worst trim step less one LSB | within 0.5 LSB | -0.0007 | 0.0023 | 0.0007 | trim_dnl, schematic |
+| Supply rejection to the current at 1 MHz | at least 40 dB | about 1.5 | about 1.4 | about 1.6 | supply, see doc/design_notes.md |
+| Period change when the time step is halved | at most 0.02% | 0.0012 | | | convergence, extracted |
+| Supply power at 1.6 V input, code 16 | at most 350 uW | 326.7 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The start-up figures come from `signoff sim signoff/bunvic.toml startup` at each corner after the bench was mended (see doc/design_notes.md). The supply power counts the 10 uA bench current at VDD and leaves out the logic, whose clock is stopped after DONE. Its share needs the OpenROAD flow, which is not built yet. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. It integrates each comparator's input-referred noise and the mirror's current noise from 72 kHz up, as the bench's source says.
+The mismatch rows run at tt only, as the sign-off takes samples at the typical corner. Their figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The supply rejection figures come from the amplifier designer's runs of the supply bench on the schematic, recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+
+The drawn core is 452 by 365 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
+
+![Layout of vfc_vic_core](doc/vfc_vic_core.png)
 
 ## Using it
 
