@@ -89,7 +89,7 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 326.7 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The mismatch rows run at tt only, as the sign-off takes samples at the typical corner. Their figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The supply rejection figures come from the amplifier designer's runs of the supply bench on the schematic, recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The mismatch rows run at tt only, as the sign-off takes samples at the typical corner. Their figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The supply rejection figures come from the supply bench on the schematic, recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
 The drawn core is 452 by 365 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 

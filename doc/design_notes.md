@@ -393,3 +393,26 @@ The margin, trim step, comparator and loop benches ran once at seven crossings o
 | ff, passives high, 1.89 V, 105 C | 0.0 mV, XPD at 0.1 V | -0.0008 LSB | 10.27 ns | 83.7 deg |
 
 The level shift's diode XPD fails wherever the devices are fast and hot, as at ff_hot. With low resistors at ss_cold, full scale puts more current through Rs than the follower was sized for, so its drain, the mirror input, comes within 20 mV of its saturation voltage and the loop's margin drops to 53 degrees.
+
+## Sign-off run time
+
+A whole `signoff run signoff/bunvic.toml` in .ci/run on a clean clone took about an hour on eight cores, twice the 30 minutes aimed at. Each bench's span below runs from its first to its last file in the run's folder, over all three corners side by side, so benches that overlap share the cores. The trim, linearity and drift benches run up to three transients at once, which loads the eight cores with about twenty simulations at the busiest time.
+
+| Bench | Seconds, three corners |
+|---|---|
+| linearity | 1937 |
+| step | 1550 |
+| drift | 1537 |
+| supply | more than 1010 |
+| startup | 684 |
+| trim | 531 |
+| convergence | 452 |
+| mismatch, 30 samples at tt | 423 |
+| comparator | 271 |
+| power | 224 |
+| margin | 101 |
+| trim_dnl | 82 |
+| loop | 50 |
+| jitter | 40 |
+
+The linearity bench's 0.1 V point, which needs three periods at 60 kHz with a 1 ns step on the extracted core, sets its length. The search step's transient steps on every edge of the 40 MHz bench clock. The supply bench's dc sweeps run hundreds of times slower under the sign-off's ngspice settings, as the margin bench's did before it moved to bisection.
