@@ -106,11 +106,11 @@ The first whole circuit was reviewed by simulation at every corner and at the cr
      - Mismatch pushed 9 to 11 of 30 parts past the trim's ends at ss_cold and ff_hot.
      - high
      - The mirror is built of identical W/L = 4/20 units, the amplifier's pair and fold sinks are larger, and each part's draws go through the transfer model to its code.
-     - mismatch bench, rows f_1v2_mismatch and f_1v2_mismatch_all at every corner
+     - mismatch bench, rows f_1v2_mismatch and f_1v2_mismatch_all, 30 samples at tt
    * - S3
      - The mirror's input cascode was in triode at 0.1 V input.
      - high
-     - A level shift made from the signal current holds the mirror gate above the input node.
+     - A level shift made from the signal current holds the mirror gate above the input node. Its own diode still misses 50 mV at ff_hot, which is listed in signoff/pending.
      - margin bench, row saturation_margin
    * - S4
      - The amplifier's load cascodes were in triode at ff_hot and fs.
@@ -146,11 +146,11 @@ The first whole circuit was reviewed by simulation at every corner and at the cr
      - A count began on the edge that applied the code.
      - medium
      - Each step counts its eight periods from the edge after the applying edge.
-     - logic/tb_vfc_cal.sv checks every step, step bench
+     - logic/tb_vfc_cal.sv checks that every step re-arms on the edge after the applying edge
    * - S11
      - The current through Rs rejected the supply by 13 dB at 1 MHz.
      - medium
-     - See doc/design_notes.md for the attempts.
+     - Three attempts on the amplifier missed 40 dB, so the row stays open in signoff/pending with its best figure. See doc/design_notes.md.
      - supply bench
    * - S12
      - The discharge sink is not cascoded.
@@ -188,7 +188,7 @@ Review of the revised plan
    * - P2
      - A 1 mV comparator is 12 ns slower.
      - high
-     - The comparators' tails were raised until the delay is back within 13 ns.
+     - The comparators' tails were raised until the delay is back within 13 ns. The thresholds' sigma of 4.2 and 4.8 mV still misses the 1.5 mV budget, which is listed in signoff/pending.
      - comparator bench and comparator_delay row, linearity bench, power bench
    * - P3
      - A 44.75-unit base leg cannot be built of whole units.
