@@ -95,14 +95,39 @@ foreach level 1.71 1.89
   set discharge = "$&discharge_current"
 
   * thresholds at each comparator's trip
+  * Bisect with operating points, because a dc sweep runs hundreds of times slower under the sign-off's settings.
   let half = $level/2
   set half = "$&half"
-  dc VCH 0.68 0.72 0.2m
-  meas dc trip_high when v(outh)=$half cross=1 > /dev/null
-  set high = "$&trip_high"
-  dc VCL 0.28 0.32 0.2m
-  meas dc trip_low when v(outl)=$half cross=1 > /dev/null
-  let estimate = 1/(($high - $&trip_low)*(1/$charge + 1/$discharge))
+  set low = 0.68
+  set high = 0.72
+  repeat 12
+    let middle = ($low + $high)/2
+    set candidate = "$&middle"
+    alter VCH dc = $candidate
+    op
+    if v(outh) > $half
+      set high = $candidate
+    else
+      set low = $candidate
+    end
+  end
+  set trip_high = $candidate
+  set low = 0.28
+  set high = 0.32
+  repeat 12
+    let middle = ($low + $high)/2
+    set candidate = "$&middle"
+    alter VCL dc = $candidate
+    op
+    if v(outl) > $half
+      set high = $candidate
+    else
+      set low = $candidate
+    end
+  end
+  set trip_low = $candidate
+  echo "progress: trip points $trip_high V and $trip_low V"
+  let estimate = 1/(($trip_high - $trip_low)*(1/$charge + 1/$discharge))
   set estimate_$level = "$&estimate"
 end
 
