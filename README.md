@@ -64,7 +64,7 @@ VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operati
 
 ## Results
 
-The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of this design, with every bench at each corner. The loop, trim, linearity, drift, power, startup and jitter benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 29 at ss_cold and 0 at ff_hot.
+The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of this design, with every bench at each corner. The loop, trim, linearity, drift, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 29 at ss_cold and 0 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -84,12 +84,12 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Least saturation margin | at least 50 mV | 64.0 | 60.4 | 10.2 | margin, schematic |
 | Off trim legs' leakage at 0.1 V | at most 0.1% | 7e-9 | 3e-15 | 0.0034 | margin, schematic |
 | Worst trim step less one LSB | within 0.5 LSB | -0.0007 | 0.0023 | 0.0007 | trim_dnl, schematic |
-| Supply rejection to the current at 1 MHz | at least 40 dB | about 1.5 | about 1.4 | about 1.6 | supply, see doc/design_notes.md |
+| Supply rejection to the current at 1 MHz | at least 40 dB | 1.15 | 1.11 | 1.21 | supply, extracted |
 | Period change when the time step is halved | at most 0.02% | 0.0012 | | | convergence, extracted |
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 326.7 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The mismatch rows run at tt only, as the sign-off takes samples at the typical corner. Their figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The supply rejection figures come from the supply bench on the schematic, recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The mismatch rows run at tt only, as the sign-off takes samples at the typical corner. Their figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
 The drawn core is 452 by 365 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 
