@@ -106,7 +106,7 @@ The first whole circuit was reviewed by simulation at every corner and at the cr
      - Mismatch pushed 9 to 11 of 30 parts past the trim's ends at ss_cold and ff_hot.
      - high
      - The mirror is built of identical W/L = 4/20 units, the amplifier's pair and fold sinks are larger, and each part's draws go through the transfer model to its code.
-     - mismatch bench, rows f_1v2_mismatch and f_1v2_mismatch_all, 30 samples at tt
+     - mismatch bench, rows f_1v2_mismatch, f_1v2_mismatch_corners and f_1v2_mismatch_all, 30 samples at each corner; every block's mismatch still misses at ff_hot and is pending
    * - S3
      - The mirror's input cascode was in triode at 0.1 V input.
      - high

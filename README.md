@@ -70,8 +70,8 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 |---|---|---|---|---|---|
 | Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 721.08 | 715.96 | 714.14 | trim, extracted |
 | Error before trim, code 16 (stretch) | -19 to 34% | 3.39 | -17.43 | 32.58 | trim, extracted |
-| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.21 to 0.54 | | | mismatch, schematic, model |
-| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.61 to 0.70 | | | mismatch, schematic, model |
+| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.21 to 0.54 | -0.74 to 0.55 | -1.06 to -0.39 | mismatch, schematic, model |
+| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.61 to 0.70 | -0.80 to 0.54 | -1.04 to 3.28, 5 outside | mismatch, schematic, model |
 | Linearity, nine points at the selected code | at most 1.5% of span | 0.822 | 0.821 | 0.820 | linearity, extracted |
 | Gain at the selected code | | 590.0 kHz/V | 585.7 kHz/V | 583.4 kHz/V | linearity, extracted |
 | Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 77.2 | 87.0 | 65.8 | loop, extracted |
@@ -89,7 +89,7 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 326.7 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The mismatch rows run at tt only, as the sign-off takes samples at the typical corner. Their figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 5 of 30 samples at ff_hot fall outside 1.5%, because ff_hot already selects code 0 and the comparator thresholds move f further than code 0 can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
 The drawn core is 452 by 365 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 

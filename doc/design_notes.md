@@ -416,3 +416,47 @@ A whole `signoff run signoff/bunvic.toml` in .ci/run on a clean clone took about
 | jitter | 40 |
 
 The linearity bench's 0.1 V point, which needs three periods at 60 kHz with a 1 ns step on the extracted core, sets its length. The search step's transient steps on every edge of the 40 MHz bench clock. The supply bench's dc sweeps run hundreds of times slower under the sign-off's ngspice settings, as the margin bench's did before it moved to bisection.
+
+## Mirror gate drive, three more attempts
+
+The start-up, search step and select-change settling all wait on the mirror gate G. It carries about 125 pF, and in operation only the level shift's diode XPD and sink XNK drive it, with a quarter of one unit's current. This revision tried to drive G harder without leaving the level shift. None of the variants below is in the netlist.
+
+Each figure is the charge current 5 us after a select change, against the settled current, from a scratch transient of the front end and the ramp with VCAP held at 0.5 V and code 16 (schematic). The step from zero current at ss_cold starts with no input selected and then selects 1.2 V, as the logic does at reset release.
+
+| Variant | 1.2 to 0.3 V, tt | 0.3 to 1.2 V, tt | 0 to 1.2 V, ss_cold |
+|---|---|---|---|
+| committed | +221% | | -90% |
+| release diode from MIN into G, lvt W/L 1/1 | +110% | -25% | |
+| units of W/L 2/20 and cascodes of 2/0.5 a unit, with that diode | +46% | -36% | -91% |
+| the same with a release diode of W/L 4/0.5 | -0.26% | | |
+| the same with the shift's currents four times larger | +9.4% | -33% | |
+| both, with an lvt start-up device of W/L 2/1 | limit cycle | limit cycle | |
+| smaller units, diode 1/1 and lvt start-up 2/1 | +46% | +0.06% | -29% |
+| the same with a release diode of W/L 2/1 | +24% | -0.7% | -29% |
+
+1. Release diode. An lvt diode from MIN into G gives G the excess current of the units while MIN sits a threshold above G. Sized W/L = 4/0.5 it settles the downward step within 0.26%, but the upward step stays 25 to 36% low, because nothing pulls G down as hard.
+2. Smaller units and a stronger shift. Units of W/L 2/20 halve the gate area and cascodes of 2/0.5 a unit cut the charge that a leg's cascode dumps on G when it switches, so a code change from 0 to 31 at ss_cold leaves +0.66% after 5 us instead of -1.9%. Four times the shift's currents moves G faster in the linear region, yet a select change still leaves 9 to 33%.
+3. Low-threshold start-up. An lvt XST of W/L 2/1 brings the upward step at tt within 0.06% and the start-up bench's first edge at ss_cold from 17.8 to 7.95 us (schematic). With the strong release diode as well, G and MIN cycle at about 1.3 us with a 3% swing. It also conducts in operation, where G sits a few hundred mV above MIN: at ss_cold it pulls G low enough to leave the amplifier's follower at -6.4 mV, and at ff_hot the shift's copy unit XUS1 at 16.8 mV (margin bench, schematic).
+
+The level shift cannot be both quiet and fast, because the node MIN integrates the current error while G follows it only through the shift's small currents, so the loop has two slow poles. Diode-connected inputs avoid that but fail the headroom that the level shift was built for: with the gate on the input node, the scan below leaves either the input cascode or the unit under 50 mV at one end of the 1.25 to 20 uA range (scratch operating points of one unit and its cascode, diode-connected, per-unit current).
+
+| Unit, cascode a unit | Cascode at ff_hot, 1.25 uA | Unit at ss_cold, 20 uA | Unit at ff_hot, 20 uA |
+|---|---|---|---|
+| 4/20, 9/0.75 | 7.1 mV | 60.5 mV | 45.4 mV |
+| 2/20, 9/2 | 68.5 mV | -2.1 mV | -28.2 mV |
+| 2/20, 20/1 | 6.8 mV | 74.8 mV | 57.4 mV |
+| 2/20, 2/0.5 | -14.7 mV | 82.2 mV | 71.6 mV |
+
+A flipped voltage follower at the input holds the units' drain, but needs the unit's Vsg to cover two saturation voltages, and the window for its bias at ff_hot is about 20 mV wide. Units without an input cascode settle like a diode, but the input and output units then sit at different Vsd, which moves the mirror ratio by 1.4% over the input range at ff_hot (scratch operating points, W/L 2/20). The next revision needs a gate driver whose own current tracks the signal and a mirror input that keeps both devices saturated, and the core's layout with it.
+
+## Mismatch at every corner
+
+The specification's mismatch row takes its samples at tt only, so a project row, f_1v2_mismatch_corners, takes the same figure at ss_cold and ff_hot, and f_1v2_mismatch_all now runs at all three corners. The figures below come from `signoff sim signoff/bunvic.toml mismatch --corner C --samples 30` (schematic, through the model).
+
+| Corner | Selected codes | f_err_pct, trim legs and amplifier | f_err_all_pct, every block | Outside 1.5% |
+|---|---|---|---|---|
+| tt | | -0.21 to 0.54 | -0.61 to 0.70 | none |
+| ss_cold | 29 to 30, all blocks 27 to 31 | -0.74 to 0.55 | -0.80 to 0.54 | none |
+| ff_hot | 0, all blocks 0 to 2 | -1.06 to -0.39 | -1.04 to 3.28 | 5 of 30, every block |
+
+At ff_hot the nominal part already selects code 0, and with the comparators' draws (threshold sigma 4.4 mV) five samples need less current than code 0 gives. Both ends of the trim are used: ss_cold selects codes up to 31 with every block's mismatch. Moving the timing capacitor would only move the misses to ss_cold, so the row waits on the comparator offset, listed as comparator-offset.
