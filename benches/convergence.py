@@ -2,7 +2,7 @@
 
 import sys
 
-from whole import corner_from_environment, measure_period, SimulationError, TIME_STEP
+from whole import corner_from_environment, measure_period, SimulationError, TIME_STEP, report_cpu
 
 CODE = 16
 VIN = 1.2
@@ -29,4 +29,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("convergence")
+    sys.exit(status)

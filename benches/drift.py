@@ -3,7 +3,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from whole import corner_from_environment, measure_period, SimulationError
+from whole import corner_from_environment, measure_period, SimulationError, report_cpu
 from selection import select_code, SELECTION_PERIODS, SELECTION_VOLTS
 from bunvic.errors import BunvicError
 
@@ -39,4 +39,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("drift")
+    sys.exit(status)

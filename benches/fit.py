@@ -119,7 +119,7 @@ def static_deck(corner, ports, passes, temp) -> str:
         "",
         "* mirror with ammeters at its input and outputs",
         "VMIN min min_follower 0",
-        instance("XMIR", "vfc_mirror", {"MIN": "min", "ICH": "ich", "ISK": "isk", "T0": "t0", "T1": "t1", "T2": "t2",
+        instance("XMIR", "vfc_mirror", {"MIN": "min", "GATE": "gate", "ICH": "ich", "ISK": "isk", "T0": "t0", "T1": "t1", "T2": "t2",
                                         "T3": "t3", "T4": "t4", "VDD": "vdd", "VSS": "0"}, ports),
         "VICH ich ich_ramp 0",
         "VISK isk isk_ramp 0",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whole import core_lines, corner_from_environment, run_deck, SimulationError
+from whole import core_lines, corner_from_environment, run_deck, SimulationError, report_cpu
 from bunvic.jitter import period_rms_pct, read_spectrum
 from bunvic.errors import BunvicError
 
@@ -193,4 +193,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("jitter")
+    sys.exit(status)

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from whole import corner_from_environment, measure_period, SimulationError
+from whole import corner_from_environment, measure_period, SimulationError, report_cpu
 from selection import select_code, WORKERS
 from bunvic.errors import BunvicError
 from bunvic.measure import linearity
@@ -43,4 +43,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("linearity")
+    sys.exit(status)

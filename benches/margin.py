@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from fnmatch import fnmatch
 
-from whole import corner_from_environment, include_lines, run_deck, source_lines, SimulationError
+from whole import corner_from_environment, include_lines, run_deck, source_lines, SimulationError, report_cpu
 
 INPUTS = (0.1, 0.85, 1.6)
 CODES = (0, 16, 31)
@@ -297,4 +297,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("margin")
+    sys.exit(status)

@@ -2,7 +2,7 @@
 
 import sys
 
-from whole import corner_from_environment, SimulationError
+from whole import corner_from_environment, SimulationError, report_cpu
 from fit import measure, Pass, whole_converter
 from bunvic.errors import BunvicError
 from bunvic.model import Converter
@@ -78,4 +78,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("mismatch")
+    sys.exit(status)

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from whole import ROOT, corner_from_environment, expected_period, include_lines, run_deck, SimulationError, TIME_STEP
+from whole import ROOT, corner_from_environment, expected_period, include_lines, run_deck, SimulationError, TIME_STEP, report_cpu
 from bunvic.measure import file_edges
 from bunvic.search import count_from_period, above_target, COUNT_TARGET, COUNT_SCALE
 from bunvic.waveform import read_wrdata
@@ -150,4 +150,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("step")
+    sys.exit(status)

@@ -2,7 +2,7 @@
 
 import sys
 
-from whole import corner_from_environment, SimulationError
+from whole import corner_from_environment, SimulationError, report_cpu
 from selection import select_code
 from bunvic.errors import BunvicError
 from bunvic.search import count_from_period, TARGET_HZ
@@ -33,4 +33,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("trim")
+    sys.exit(status)

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from whole import ROOT, corner_from_environment, run_deck, SimulationError
+from whole import ROOT, corner_from_environment, run_deck, SimulationError, report_cpu
 
 CODES = 32
 
@@ -118,4 +118,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report_cpu("trim_dnl")
+    sys.exit(status)

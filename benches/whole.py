@@ -1,6 +1,7 @@
 """Whole-converter transients."""
 
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -131,6 +132,12 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def report_cpu(bench: str) -> None:
+    """Print the CPU time of the ngspice runs that this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{bench}: ngspice runs took {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
 
 
 def run_deck(text: str, folder: Path, name: str) -> Path:

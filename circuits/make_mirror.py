@@ -3,17 +3,18 @@
 import sys
 from pathlib import Path
 
-UNIT_W = 4
-UNIT_L = 20
-CASCODE_W_PER_UNIT = 9
-CASCODE_L = 0.75
-INPUT_UNITS = 60
+UNIT_W = 3.5
+UNIT_L = 17.5
+CASCODE_W_PER_UNIT = 4
+CASCODE_L = 0.5
+INPUT_UNITS = 54
+FEED_UNITS = 6
 BASE_UNITS = 45
 BITS = 5
 
 HEADER = """* Trimmed current mirror
 
-.subckt vfc_mirror MIN ICH ISK T0 T1 T2 T3 T4 VDD VSS
+.subckt vfc_mirror MIN GATE ICH ISK T0 T1 T2 T3 T4 VDD VSS
 """
 
 
@@ -62,39 +63,39 @@ def netlist() -> str:
     lines += [
         "",
         "* input units",
-        "* The unit is W/L = 4/20, from the mismatch budget of the charge and discharge ratios.",
+        "* The unit is W/L = 3.5/17.5, from the mismatch budget of the charge and discharge ratios.",
+        "* The input takes 60 units in all, 54 here and the 6 that feed the gate.",
     ]
     lines += units("XUI", "SIN", INPUT_UNITS)
     lines += [
         "",
         "* input cascode",
-        "* Every cascode has W/L = 12 for each unit it carries, so the units' drains sit",
-        "* Vsg(unit) - Vsg(cascode) below VDD in the input and in every leg alike.",
-        cascode("XCI", "MIN", "SIN", INPUT_UNITS, "gate on G, about 0.15 V above MIN"),
+        "* Every cascode has W/L = 8 for each unit it carries and its gate on G, so the units'",
+        "* drains sit Vsg(unit) - Vsg(cascode) below VDD in the input and in every leg alike.",
+        cascode("XCI", "MIN", "SIN", INPUT_UNITS, "MIN sits far below G, so only its own Vdsat matters"),
     ]
 
-    # Level shift
+    # Gate drive
     lines += [
         "",
-        "* level shift from MIN up to G",
-        "* A follower from MIN and a wide diode into G share the node SHIFT, so G sits",
-        "* above MIN by the difference of their Vsg. Both carry copies of the signal current.",
+        "* gate feed",
+        "* Six diode-connected units feed G with a tenth of the input current.",
     ]
-    lines += [pfet(f"XUS{i}", "SHIFT", "G", "VDD", "VDD", UNIT_W, UNIT_L) + " $ copy unit feeding the shift" for i in (1, 2)]
+    lines += [pfet(f"XUG{i}", "G", "G", "VDD", "VDD", UNIT_W, UNIT_L) for i in range(1, FEED_UNITS + 1)]
     lines += [
-        pfet("XPF", "VSS", "MIN", "SHIFT", "SHIFT", 2, 5) + " $ follower, seven eighths of two units",
-        pfet("XPD", "G", "G", "SHIFT", "SHIFT", 10, 5) + " $ diode at five times the follower's W/L and one seventh of its current",
         "",
-        "* shift sink, a quarter of one unit",
-        pfet("XUK", "SINKREF", "G", "VDD", "VDD", UNIT_W, UNIT_L) + " $ copy unit",
-        nfet("XNKR", "SINKREF", "SINKREF", "VSS", 4, 4),
-        nfet("XNK", "G", "SINKREF", "VSS", 1, 4) + " $ a quarter of XNKR",
+        "* gate driver",
+        "* XGD takes the feed current from G into MIN in common gate, with its gate on the",
+        "* amplifier's output. MIN then sits one Vgs of XGD below the follower's gate, and any",
+        "* error between the units and the follower goes straight onto G, as in a diode-connected",
+        "* mirror, while the units' drains keep their cascode.",
+        nfet("XGD", "G", "GATE", "MIN", 160, 0.5, "nfet_01v8_lvt") + " $ deep in weak inversion, so MIN stays 60 mV past the follower's Vdsat at ss_cold",
         "",
-        "* start-up",
-        "* Pull G to VSS while MIN is far below it, because the shift's sink and the input",
-        "* current alone take over 40 us to move 100 pF of unit gates at 0.1 V input. The",
-        "* regular threshold keeps the device off in operation, where G - MIN stays under 0.35 V.",
-        pfet("XST", "VSS", "MIN", "G", "G", 4, 0.5, "pfet_01v8") + " $ body on G for full drive at ss_cold, off in operation",
+        "* release diode",
+        "* Pass the units' excess into G when the input current falls and MIN rises above G,",
+        "* because the feed alone would lift G too slowly. It is off in operation, where MIN",
+        "* sits several hundred mV below G.",
+        pfet("XRD", "G", "G", "MIN", "VDD", 16, 0.5) + " $ L = 0.5 keeps its leakage at ff_hot under the feed current",
     ]
 
     # Banks

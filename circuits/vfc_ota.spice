@@ -27,8 +27,8 @@ XSB2 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 p
 XSB3 FOLD2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSB1
 
 * NMOS cascodes, 2.5 uA each
-XC1 X1 NCAS FOLD1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the fold nodes sit near 0.4 V
-XC2 STAGE1 NCAS FOLD2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XC1
+XC1 X1 NCAS FOLD1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W = 2 puts the fold nodes low enough to leave the pair 50 mV at ff, 1.71 V and 105 C
+XC2 STAGE1 NCAS FOLD2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XC1
 
 * PMOS mirror load
 * Use long devices alone, without cascodes. Their output resistance already gives the first stage

@@ -9,6 +9,6 @@ XFOL GATE MIN VS VSS vfc_follower
 XRS VS VSS vfc_rs
 
 * trimmed mirror
-XMIR MIN ICH ISK T0 T1 T2 T3 T4 VDD VSS vfc_mirror
+XMIR MIN GATE ICH ISK T0 T1 T2 T3 T4 VDD VSS vfc_mirror
 
 .ends vfc_vic_core

@@ -105,12 +105,12 @@ The first whole circuit was reviewed by simulation at every corner and at the cr
    * - S2
      - Mismatch pushed 9 to 11 of 30 parts past the trim's ends at ss_cold and ff_hot.
      - high
-     - The mirror is built of identical W/L = 4/20 units, the amplifier's pair and fold sinks are larger, and each part's draws go through the transfer model to its code.
+     - The mirror is built of identical W/L = 3/15 units, the amplifier's pair and fold sinks are larger, and each part's draws go through the transfer model to its code.
      - mismatch bench, rows f_1v2_mismatch, f_1v2_mismatch_corners and f_1v2_mismatch_all, 30 samples at each corner; every block's mismatch still misses at ff_hot and is pending
    * - S3
      - The mirror's input cascode was in triode at 0.1 V input.
      - high
-     - A level shift made from the signal current holds the mirror gate above the input node. Its own diode still misses 50 mV at ff_hot, which is listed in signoff/pending.
+     - A gate driver in common gate, XGD, holds the mirror's input node about 0.5 V below its gate, so the input cascode keeps its margin at every current.
      - margin bench, row saturation_margin
    * - S4
      - The amplifier's load cascodes were in triode at ff_hot and fs.
@@ -183,8 +183,8 @@ Review of the revised plan
    * - P1
      - No cascode bias holds the mirror input at ff, 105 C and 1.25 uA.
      - high
-     - The mirror gate sits on a level shift made inside the mirror from the signal current.
-     - margin bench at 0.1 V input, startup bench from zero input current
+     - XGD, an NMOS in common gate with its gate on the amplifier's output, passes a tenth of the input current from the gate into the input node. The input node sits one Vgs of XGD below the amplifier's output, and the gate settles as in a diode-connected mirror.
+     - margin bench at 0.1 V input, startup bench from zero input current, step bench
    * - P2
      - A 1 mV comparator is 12 ns slower.
      - high

@@ -1,22 +1,22 @@
 # Voltage-to-current core layout
 
 # Mirror unit array
-# Each leg is named by its drain net, with its count of identical units.
-set mirror_unit {w 4 l 20}
+# Each leg is named by its drain net, with its count of identical units. Leg G holds the
+# six diode-connected units that feed the gate.
+set mirror_unit {w 3.5 l 17.5}
 set mirror_rows 18
 set mirror_columns 12
 set mirror_tap_every 1
 set mirror_legs {
-    SIN 60 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16
-    SHIFT 2 SINKREF 1
+    SIN 54 G 6 SAB 45 SBB 45 SA0 1 SB0 1 SA1 2 SB1 2 SA2 4 SB2 4 SA3 8 SB3 8 SA4 16 SB4 16
 }
 
 # Mirror cascodes
 # Each leg's cascode is split into units of the same width per mirror unit,
 # named by the leg that it sits on, with its gate and drain.
-set cascode_unit {w 9 l 0.75}
+set cascode_unit {w 4 l 0.5}
 set cascode_rows 2
-set cascode_columns 106
+set cascode_columns 103
 set cascode_tap_every 8
 set cascode_legs {
     SIN {G MIN} SAB {G ICH} SBB {G ISK}
@@ -44,18 +44,17 @@ set sink_tap_every 1
 set amplifier_pmos {
     {12 4 PB VDD TAILC} {12 4 PB VDD TAILC} {12 4 PB VDD TAILC} {12 4 PB VDD TAILC} {12 4 PB VDD TAILC}
     {20 1 PCAS TAILC TAIL} {5 5 X1 VDD X1} {5 5 X1 VDD STAGE1} {6 1 STAGE1 VDD GATE}
+    {16 0.5 G MIN G}
 }
 set amplifier_nmos {
-    {4 0.5 NCAS FOLD1 X1} {4 0.5 NCAS FOLD2 STAGE1}
-    {4 4 SINKREF VSS SINKREF} {1 4 SINKREF VSS G}
+    {2 0.5 NCAS FOLD1 X1} {2 0.5 NCAS FOLD2 STAGE1}
 }
-set follower {{10 1 GATE VS MIN}}
+# The follower, then the gate driver XGD as sixteen devices of W = 10
+set follower [concat {{10 1 GATE VS MIN}} [lrepeat 16 {10 0.5 GATE MIN G}]]
 set leg_switches {
     {1 0.15 T0 YA0 ICH} {2 0.15 T1 YA1 ICH} {4 0.15 T2 YA2 ICH} {8 0.15 T3 YA3 ICH} {16 0.15 T4 YA4 ICH}
     {1 0.15 T0 YB0 ISK} {2 0.15 T1 YB1 ISK} {4 0.15 T2 YB2 ISK} {8 0.15 T3 YB3 ISK} {16 0.15 T4 YB4 ISK}
 }
-set start_pull {{4 0.5 MIN G VSS}}
-set level_shift {{2 5 MIN SHIFT VSS} {10 5 G SHIFT G}}
 
 # Resistors
 # Each entry is the kit's device, w, l and the two ends. Rs's units alternate with dummies at both ends.
@@ -498,27 +497,6 @@ group_open $pair_body
 pattern_rows pair pfet_01v8_lvt $pair_unit $pair_pattern pair_nets_of $pair_body n $pair_tap_every
 group_close nwell
 
-# Mirror start-up pull-down
-# Its body sits on G, so it gets a well of its own.
-puts "vfc_vic_core: start-up pull-down"
-group_open G
-set items {}
-foreach device $start_pull {
-    lappend items [transistor start_[llength $items] pfet_01v8 {*}$device]
-}
-row [with_taps G n $items]
-group_close nwell
-
-# Mirror level shift
-# Its devices' bodies sit on SHIFT, so they get a well of their own.
-puts "vfc_vic_core: level shift"
-group_open SHIFT
-set items {}
-foreach device $level_shift {
-    lappend items [transistor shift_[llength $items] pfet_01v8_lvt {*}$device]
-}
-row [with_taps SHIFT n $items]
-group_close nwell
 column_close
 
 # Mirror column

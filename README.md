@@ -4,7 +4,7 @@ Bunvic is a self-calibrating voltage-to-frequency converter for on-die test in S
 
 ## Design
 
-A multiplexer selects the node under test or one of the two references, and a res_high_po divider scales it by 0.25. A folded-cascode amplifier with a Miller second stage and an NMOS follower forces that voltage across Rs, 20 kohm, so the follower carries up to 20 uA. A cascode mirror built of 215 identical units, with a 5-bit trim, copies the current at a ratio K = (45 + code)/60, from 0.75 to 1.267, to charge and discharge a MIM capacitor between 0.3 and 0.7 V. Its gate sits on a level shift made from the signal current, so every mirror device stays saturated from 1.25 to 25 uA. Two comparators and an RS latch turn the ramp into the output FOUT. The amplifier, the follower, Rs and the mirror form the core vfc_vic_core, which is drawn in Magic and simulated from its extraction in every whole-circuit bench.
+A multiplexer selects the node under test or one of the two references, and a res_high_po divider scales it by 0.25. A folded-cascode amplifier with a Miller second stage and an NMOS follower forces that voltage across Rs, 20 kohm, so the follower carries up to 20 uA. A cascode mirror built of 212 identical units, with a 5-bit trim, copies the current at a ratio K = (45 + code)/60, from 0.75 to 1.267, to charge and discharge a MIM capacitor between 0.3 and 0.7 V. An NMOS in common gate, with its gate on the amplifier's output, feeds the mirror's gate from its input node, so the gate settles as fast as a diode-connected mirror's while every mirror device stays saturated from 1.25 to 25 uA. Two comparators and an RS latch turn the ramp into the output FOUT. The amplifier, the follower, Rs and the mirror form the core vfc_vic_core, which is drawn in Magic and simulated from its extraction in every whole-circuit bench.
 
 ```
  VIN ───┐
@@ -28,7 +28,7 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | vfc_ota | circuits/vfc_ota.spice | PMOS-input folded cascode, Miller second stage |
 | vfc_follower | circuits/vfc_follower.spice | NMOS follower into Rs |
 | vfc_rs | circuits/vfc_rs.spice | res_high_po and res_generic_po in series |
-| vfc_mirror | circuits/vfc_mirror.spice | 60 input units, a level shift made from the signal current, two banks of 45 base and 31 trim units, typed out by circuits/make_mirror.py |
+| vfc_mirror | circuits/vfc_mirror.spice | 60 input units, six of them feeding the gate through a driver in common gate, two banks of 45 base and 31 trim units, typed out by circuits/make_mirror.py |
 | vfc_vic_core | circuits/vfc_vic_core.spice, layout/vfc_vic_core.tcl | amplifier, follower, Rs and mirror, drawn as described in doc/vfc_vic_core.md |
 | vfc_ramp | circuits/vfc_ramp.spice | steering switches, a discharge sink of 16 units a side, 16 MIM units |
 | vfc_ladder | circuits/vfc_ladder.spice | 0.7 V and 0.3 V taps on VREF12, wells on VREF12 |

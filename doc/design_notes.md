@@ -447,7 +447,51 @@ The level shift cannot be both quiet and fast, because the node MIN integrates t
 | 2/20, 20/1 | 6.8 mV | 74.8 mV | 57.4 mV |
 | 2/20, 2/0.5 | -14.7 mV | 82.2 mV | 71.6 mV |
 
-A flipped voltage follower at the input holds the units' drain, but needs the unit's Vsg to cover two saturation voltages, and the window for its bias at ff_hot is about 20 mV wide. Units without an input cascode settle like a diode, but the input and output units then sit at different Vsd, which moves the mirror ratio by 1.4% over the input range at ff_hot (scratch operating points, W/L 2/20). The next revision needs a gate driver whose own current tracks the signal and a mirror input that keeps both devices saturated, and the core's layout with it.
+A flipped voltage follower at the input holds the units' drain, but needs the unit's Vsg to cover two saturation voltages, and the window for its bias at ff_hot is about 20 mV wide. Units without an input cascode settle like a diode, but the input and output units then sit at different Vsd, which moves the mirror ratio by 1.4% over the input range at ff_hot (scratch operating points, W/L 2/20). The entry "Mirror gate driver in common gate" below replaces the level shift with a driver that meets both needs.
+
+## Mirror gate driver in common gate
+
+The level shift, its copy units, its sink and the start-up pull-down are gone. Six of the 60 input units are now diode-connected on G and feed it with a tenth of the input current. XGD, an lvt NMOS of W/L = 160/0.5 with its gate on the amplifier's output GATE, carries that current from G into MIN in common gate. MIN therefore sits one Vgs of XGD below GATE, which sits one Vgs of the follower above VS, so the follower keeps its drain margin at every current while MIN stays far below G. Any difference between the 54 cascoded input units and the follower's current flows through XGD onto G, so G settles as the gate of a diode-connected mirror does, and the units' drains keep their cascodes and the outputs' Vsd. XRD, an lvt PMOS diode of W/L = 16/0.5 from MIN into G, passes the units' excess into G when the input current falls, because the feed alone lifts G too slowly. It is off in operation, where MIN sits several hundred mV below G.
+
+Without the level shift the cascodes only have to leave the units their margin, so each carries W/L = 4/0.5 a unit instead of 9/0.75. Loop settling is set by the gate area. The unit went from 4/20 to 3/15 and then to 3.5/17.5, because 3/15 left the discharge ratio at 0.273% sigma against the 0.25% budget.
+
+The variants below ran in a scratch transient of the front end and the ramp with VCAP held at 0.5 V and code 16, and through the margin bench (schematic). Each settling figure is the charge current 5 us after the select change against the settled current.
+
+| Variant | Least margin, tt / ss_cold / ff_hot | 1.2 to 0.3 V, tt / ss_cold / ff_hot | Discharge ratio sigma |
+|---|---|---|---|
+| XGD 20/0.5, units 4/20 | 15.2 / 15.5 / 15.0 mV, follower | +46% at tt, others not run | |
+| XGD 80/0.5, XRD 8/0.5, units 4/20 | 57.1 / 52.2 / 57.0 mV | +4.4% / -1.9%, ff_hot not run | |
+| XRD 8/0.35, units 3/15 | 57.2 / 52.3 / 11.6 mV, XRD at ff_hot | -0.16% / -0.12% / -0.11% | |
+| XRD 16/0.5, units 3/15 | 57.2 / 52.3 / 66.8 mV | -0.24% / -0.17% / -0.27% | |
+| four feed units, XGD 120/0.5 | 80.2 / 60.4 mV, ff_hot not run | -1.0% / -0.6% / -1.9% | |
+| six feed units, XGD 160/0.5, units 3/15 | 78.8 / 60.4 / 71.0 mV | -0.49% / -0.31% / -0.74% | 0.273% |
+| the same with units 3.5/17.5, committed | 78.8 / 60.4 / 71.0 mV | -1.25% / -1.17% / -0.47% | 0.246% |
+
+XGD of 20/0.5 left the follower 15 mV of margin at every corner, and a short XGD (L = 0.15) lost more at ss_cold, where the kit's short devices have the higher threshold. XRD of L = 0.35 leaked more than the feed current at ff_hot and 0.1 V input, so MIN rose to within 74 mV of G and XGD turned off. With XGD of 80/0.5 the crossing with low passives at ss_cold left the follower 47.4 mV, which set 160/0.5. The wider XGD loads the amplifier's output and costs the core's loop about 11 degrees at ff_hot (doc/vfc_vic_core.md).
+
+The upward steps settle at once: from 0.3 to 1.2 V the current is within 0.001% after 5 us at tt, and from no input at all to 1.2 V within 0.001% at ss_cold (scratch deck, units 3/15). A downward step still leaves up to 1.25% after 5 us and settles within 0.1% a few us later, because G overshoots while MIN returns from where XRD caught it. Averaged over the eight periods at 0.3 V that OFFSET counts, this is under 0.03%.
+
+The start-up bench's cases at 1.2 V now give their first edge within 3.1 us at ss_cold on the extracted core, against 12 to 17 us and one case without an edge before. The case that starts from zero input current and then converts 0.1 V still gives no edge within 20 us at ss_cold. Its first edge needs a whole discharge and charge at 60 kHz, about 17 us, and first the gates of the discharge sink, 32 units of W/L = 10/16 on ISK, must charge from 0 V with bank B's 0.85 uA, which takes about 4 us. The old mirror reached 17.8 us in this case (schematic) only because its slow gate let a large current flow at power-up. A follower from ISK to the sink's gates, to charge them from VDD, raised ISK by one Vgs and put bank B's cascodes in triode at ff_hot and 1.6 V input (-298 mV, margin bench, schematic), so it is not in the netlist.
+
+## Amplifier input pair at the hot crossing
+
+With the mirror's level shift gone, the least margin at the crossing of ff devices, 1.71 V and 105 C became the amplifier's input pair, 49.1 mV at 0.1 V input (margin bench, schematic). The pair's drains sit on the fold nodes, one Vgs of the NMOS cascodes below NCAS. Cascodes of W/L = 2/0.5 instead of 4/0.5 raise that Vgs and lower the fold nodes, which leaves the pair 88 mV there and the fold sinks at least 95 mV at every corner and crossing. The core's loop margin at ff_hot fell by 0.5 degrees.
+
+## Corner crossings with the common-gate driver
+
+`make crossings` runs the margin, trim step, comparator and loop benches at seven crossings, outside CI (benches/studies.toml, schematic core). The margin, trim step and loop figures below come from runs on this revision. The comparators are unchanged, so their delays are those of the earlier table.
+
+| Crossing | Least margin | Worst step | Comparator delay | Least phase margin |
+|---|---|---|---|---|
+| ff, 1.89 V, -20 C | 78.1 mV, follower at 1.6 V | -0.0045 LSB | 10.27 ns | 78.3 deg |
+| ss, 1.71 V, 105 C | 73.6 mV, trim unit XUA1 at 1.6 V | -0.0041 LSB | 11.91 ns | 73.5 deg |
+| ff, 1.71 V, 105 C | 65.1 mV, sink dump diode XPDN | -0.0043 LSB | 10.11 ns | 71.8 deg |
+| sf, 1.8 V, 27 C | 72.5 mV, amplifier tail | -0.0038 LSB | 12.79 ns | 78.4 deg |
+| fs, 1.8 V, 27 C | 77.3 mV, follower at 1.6 V | -0.0051 LSB | 10.80 ns | 73.5 deg |
+| ss, passives low, 1.71 V, -20 C | 56.8 mV, comparator H's tail at its trip | -0.0048 LSB | 11.92 ns | 73.3 deg |
+| ff, passives high, 1.89 V, 105 C | 61.0 mV, sink dump diode XPDN | -0.0038 LSB | 10.27 ns | 81.5 deg |
+
+Every crossing now keeps 50 mV of margin and 50 degrees of loop margin.
 
 ## Mismatch at every corner
 
