@@ -184,7 +184,7 @@ Review of the revised plan
      - No cascode bias holds the mirror input at ff, 105 C and 1.25 uA.
      - high
      - XGD, an NMOS in common gate with its gate on the amplifier's output, passes a tenth of the input current from the gate into the input node. The input node sits one Vgs of XGD below the amplifier's output, and the gate settles as in a diode-connected mirror.
-     - margin bench at 0.1 V input, startup bench from zero input current, step bench
+     - margin bench at 0.1 V input, startup bench from zero input current, step bench; the zero-current start at ss_cold still misses 20 us and is pending
    * - P2
      - A 1 mV comparator is 12 ns slower.
      - high

@@ -64,34 +64,34 @@ VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operati
 
 ## Results
 
-The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of this design, with every bench at each corner. The loop, trim, linearity, drift, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 29 at ss_cold and 0 at ff_hot.
+The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of this design, with every bench at each corner. The loop, trim, linearity, drift, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 30 at ss_cold and 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
-| Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 721.08 | 715.96 | 714.14 | trim, extracted |
-| Error before trim, code 16 (stretch) | -19 to 34% | 3.39 | -17.43 | 32.58 | trim, extracted |
-| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.21 to 0.54 | -0.74 to 0.55 | -1.06 to -0.39 | mismatch, schematic, model |
-| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.61 to 0.70 | -0.80 to 0.54 | -1.04 to 3.28, 5 outside | mismatch, schematic, model |
-| Linearity, nine points at the selected code | at most 1.5% of span | 0.822 | 0.821 | 0.820 | linearity, extracted |
-| Gain at the selected code | | 590.0 kHz/V | 585.7 kHz/V | 583.4 kHz/V | linearity, extracted |
-| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 77.2 | 87.0 | 65.8 | loop, extracted |
-| Loop crossover, 1.6 V input | | 3.82 MHz | 5.01 MHz | 3.13 MHz | loop, extracted |
-| Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.040 | 0.036 | 0.050 | jitter, extracted |
-| Wrong decisions in one search step | 0 | 0 | no value, see below | 0 | step, schematic |
-| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | 0.23, -1.04 | 0.16, -0.98 | 0.25, -1.01 | drift, extracted |
-| First output edge after the supply ramp, every case | at most 20 us | 3.65 | no edge in one case | 1.25 | startup, extracted |
+| Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 718.19 | 722.38 | 726.26 | trim, extracted |
+| Error before trim, code 16 (stretch) | -19 to 34% | 2.98 | -17.72 | 32.01 | trim, extracted |
+| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.64 to 0.17 | -0.71 to 0.46 | -1.00 to 1.00 | mismatch, schematic, model |
+| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.78 to 0.72 | -1.07 to 0.54 | -1.05 to 2.71, 4 outside | mismatch, schematic, model |
+| Linearity, nine points at the selected code | at most 1.5% of span | 0.789 | 0.789 | 0.796 | linearity, extracted |
+| Gain at the selected code | | 588.0 kHz/V | 591.4 kHz/V | 593.7 kHz/V | linearity, extracted |
+| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 70.1 | 82.2 | 54.5 | loop, extracted |
+| Loop crossover, 1.6 V input | | 3.93 MHz | 5.76 MHz | 3.16 MHz | loop, extracted |
+| Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.038 | 0.034 | 0.048 | jitter, extracted |
+| Wrong decisions in one search step | 0 | 0 | 0 | 0 | step, schematic |
+| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | 0.20, -1.03 | 0.15, -0.98 | 0.21, -0.98 | drift, extracted |
+| First output edge after the supply ramp, every case | at most 20 us | 14.95 | no edge in one case | 4.88 | startup, extracted |
 | Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 11.02 | 11.91 | 10.28 | comparator, schematic |
-| Least saturation margin | at least 50 mV | 64.0 | 60.4 | 10.2 | margin, schematic |
+| Least saturation margin | at least 50 mV | 78.8 | 60.4 | 71.0 | margin, schematic |
 | Off trim legs' leakage at 0.1 V | at most 0.1% | 7e-9 | 3e-15 | 0.0034 | margin, schematic |
-| Worst trim step less one LSB | within 0.5 LSB | -0.0007 | 0.0023 | 0.0007 | trim_dnl, schematic |
-| Supply rejection to the current at 1 MHz | at least 40 dB | 1.15 | 1.11 | 1.21 | supply, extracted |
-| Period change when the time step is halved | at most 0.02% | 0.0012 | | | convergence, extracted |
-| Supply power at 1.6 V input, code 16 | at most 350 uW | 326.7 | | | power, extracted |
+| Worst trim step less one LSB | within 0.5 LSB | -0.0036 | -0.0042 | -0.0042 | trim_dnl, schematic |
+| Supply rejection to the current at 1 MHz | at least 40 dB | 0.84 | 0.82 | 0.83 | supply, extracted |
+| Period change when the time step is halved | at most 0.02% | 0.0010 | | | convergence, extracted |
+| Supply power at 1.6 V input, code 16 | at most 350 uW | 324.6 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 5 of 30 samples at ff_hot fall outside 1.5%, because ff_hot already selects code 0 and the comparator thresholds move f further than code 0 can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the mirror starts slowly, so one start-up case gives no edge within 20 us and the search step bench sees only two edges after the logic's wait. Those rows, the saturation margin at ff_hot, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
-The drawn core is 452 by 365 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
+The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 
 ![Layout of vfc_vic_core](doc/vfc_vic_core.png)
 
@@ -123,4 +123,4 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors 
 
 ## What is not built yet
 
-The Verilog-A model, the logic's bench around the model, the OpenROAD flow, the planted model and logic faults, the second range and the datasheet are not built yet. The make targets model, datasheet and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. Three design goals are missed and stay open there: the saturation margin of the mirror's level shift at ff_hot, the supply rejection of 40 dB at 1 MHz, and the comparators' mismatch budget. The mirror also settles far more slowly than the logic's 5 us waits after a select change, which is listed as well.
+The Verilog-A model, the logic's bench around the model, the OpenROAD flow, the planted model and logic faults, the second range and the datasheet are not built yet. The make targets model, datasheet and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.

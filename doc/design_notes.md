@@ -495,12 +495,53 @@ Every crossing now keeps 50 mV of margin and 50 degrees of loop margin.
 
 ## Mismatch at every corner
 
-The specification's mismatch row takes its samples at tt only, so a project row, f_1v2_mismatch_corners, takes the same figure at ss_cold and ff_hot, and f_1v2_mismatch_all now runs at all three corners. The figures below come from `signoff sim signoff/bunvic.toml mismatch --corner C --samples 30` (schematic, through the model).
+The specification's mismatch row takes its samples at tt only, so a project row, f_1v2_mismatch_corners, takes the same figure at ss_cold and ff_hot, and f_1v2_mismatch_all now runs at all three corners. The figures below come first from `signoff sim signoff/bunvic.toml mismatch --corner C --samples 30` with the level-shift mirror, and then from the .ci/run sign-off with the common-gate driver (schematic, through the model).
 
 | Corner | Selected codes | f_err_pct, trim legs and amplifier | f_err_all_pct, every block | Outside 1.5% |
 |---|---|---|---|---|
-| tt | | -0.21 to 0.54 | -0.61 to 0.70 | none |
-| ss_cold | 29 to 30, all blocks 27 to 31 | -0.74 to 0.55 | -0.80 to 0.54 | none |
-| ff_hot | 0, all blocks 0 to 2 | -1.06 to -0.39 | -1.04 to 3.28 | 5 of 30, every block |
+| tt, level shift | | -0.21 to 0.54 | -0.61 to 0.70 | none |
+| ss_cold, level shift | 29 to 30, all blocks 27 to 31 | -0.74 to 0.55 | -0.80 to 0.54 | none |
+| ff_hot, level shift | 0, all blocks 0 to 2 | -1.06 to -0.39 | -1.04 to 3.28 | 5 of 30, every block |
+| tt, common-gate driver | 14 | -0.64 to 0.17 | -0.78 to 0.72 | none |
+| ss_cold, common-gate driver | 30 | -0.71 to 0.46 | -1.07 to 0.54 | none |
+| ff_hot, common-gate driver | 1 | -1.00 to 1.00 | -1.05 to 2.71 | 4 of 30, every block |
 
-At ff_hot the nominal part already selects code 0, and with the comparators' draws (threshold sigma 4.4 mV) five samples need less current than code 0 gives. Both ends of the trim are used: ss_cold selects codes up to 31 with every block's mismatch. Moving the timing capacitor would only move the misses to ss_cold, so the row waits on the comparator offset, listed as comparator-offset.
+At ff_hot the nominal part selects code 0 or 1, and with the comparators' draws (threshold sigma 4.4 mV) five samples need less current than code 0 gives. Both ends of the trim are used: ss_cold selects codes up to 31 with every block's mismatch. Moving the timing capacitor would only move the misses to ss_cold, so the row waits on the comparator offset, listed as comparator-offset.
+
+## Start-up from zero input current at ss_cold
+
+On the extracted core at ss_cold, the start-up case that begins with no input current and then converts 0.1 V still gives no edge within the bench's 20 us. A longer scratch run of the same deck (30 us) puts its first rising edge 25.7 us after the supply is ready. The discharge sink's gate node ISK rises from 0 V to 0.55 V only over the first 12 us, because bank B's 0.85 uA charges the gates of 32 sink units of W/L = 10/16, and only then does VCAP start its first discharge and charge at 60 kHz.
+
+| Attempt | First edge after supply ready, ss_cold | Reason it is not in the netlist |
+|---|---|---|
+| level-shift mirror with its start-up pull-down | 17.8 us on the schematic, no edge on the extracted core | settling and margin, see above |
+| common-gate gate driver, committed | 25.7 us, extracted core, scratch run of 30 us | |
+| sink units of nfet_01v8_lvt, whose gates need less voltage | 24.5 us, extracted core, scratch run of 30 us | too little gain, and the sink's matching is unknown |
+| follower from ISK to the sink's gates | not run to the end | bank B's cascodes at -298 mV at ff_hot and 1.6 V |
+
+A capacitor from VDD to ISK would lift the node at power-up, but it would couple the supply straight into the discharge current. The row stays pending.
+
+## Sign-off run time with the common-gate driver
+
+The .ci/run on a clean clone of this revision took 48 minutes on eight cores, installs, builds and tests included. Its spec check of signoff/bunvic.toml took 1863 s, its planted fault 23 s, and the whole of signoff/vfc_vic_core.toml about 71 s, so the two sign-offs together take about 33 minutes against the 30 minutes aimed at. The mismatch rows now take 30 samples at each of the three corners.
+
+Each command bench prints the CPU time of its ngspice runs. The figures below come from that run's logs. The deck benches print none, so their figures come from `/usr/bin/time signoff sim signoff/bunvic.toml BENCH --corner tt` on the same revision, signoff's own time included.
+
+| Bench | CPU seconds, tt | ss_cold | ff_hot |
+|---|---|---|---|
+| linearity | 1503 | 1483 | 1362 |
+| mismatch, 30 samples | 780 | 797 | 534 |
+| step | 660 | 634 | 675 |
+| drift | 522 | 504 | 339 |
+| trim | 374 | 359 | 315 |
+| convergence | 333 | | |
+| startup | 187, separate run | | |
+| comparator | 107, separate run | | |
+| supply | 95, separate run | | |
+| margin | 63 | 80 | 40 |
+| power | 60, separate run | | |
+| trim_dnl | 26 | 31 | 12 |
+| loop | 27, separate run | | |
+| jitter | 13 | 12 | 10 |
+
+Linearity's 0.1 V point, three periods at 60 kHz on the extracted core, remains the longest single transient.
