@@ -188,7 +188,7 @@ Review of the revised plan
    * - P2
      - A 1 mV comparator is 12 ns slower.
      - high
-     - The comparators' tails were raised until the delay is back within 13 ns. The thresholds' sigma of 4.2 and 4.8 mV still misses the 1.5 mV budget, which is listed in signoff/pending.
+     - The comparators' tails were raised until the delay is back within 13 ns. The thresholds' sigma of 4.2 to 4.4 mV in the sign-off's mismatch samples still misses the 1.5 mV budget, which is listed in signoff/pending.
      - comparator bench and comparator_delay row, linearity bench, power bench
    * - P3
      - A 44.75-unit base leg cannot be built of whole units.
