@@ -31,7 +31,7 @@ VT4 t4 0 {vdd}
 * The core's own wiring comes from its extracted layout, so only the wires outside it carry estimated loads.
 XBIAS nb pb ncas pcas vdd 0 vfc_bias
 XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
-XDIV muxout va 0 vfc_divider
+XDIV muxout va 0 vdd 0 vfc_divider
 XCORE va x vs ich isk t0 t1 t2 t3 t4 nb pb ncas pcas vdd 0 vfc_vic_core
 CWMUX muxout 0 20f
 CWVA va 0 15f

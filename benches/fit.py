@@ -111,7 +111,7 @@ def static_deck(corner, ports, passes, temp) -> str:
         "* input selection and voltage-to-current converter",
         instance("XMUX", "vfc_mux", {"VIN": "vin", "VREF12": "vref12", "VREF03": "vref03", "SEL_IN": "sel_in",
                                      "SEL_12": "sel_12", "SEL_03": "sel_03", "OUT": "muxout", "VDD": "vdd", "VSS": "0"}, ports),
-        instance("XDIV", "vfc_divider", {"TOP": "muxout", "OUT": "va", "VSS": "0"}, ports),
+        instance("XDIV", "vfc_divider", {"TOP": "muxout", "OUT": "va", "RANGE": "0", "VDD": "vdd", "VSS": "0"}, ports),
         instance("XOTA", "vfc_ota", {"INP": "va", "INN": "vs", "OUT": "gate", "NB": "nb", "PB": "pb", "NCAS": "ncas",
                                      "PCAS": "pcas", "VDD": "vdd", "VSS": "0"}, ports),
         instance("XFOL", "vfc_follower", {"GATE": "gate", "DRAIN": "min_follower", "SOURCE": "vs", "VSS": "0"}, ports),

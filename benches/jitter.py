@@ -78,7 +78,7 @@ VT2 t2 0 0
 VT3 t3 0 0
 VT4 t4 0 {vdd}
 XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
-XDIV muxout va 0 vfc_divider
+XDIV muxout va 0 vdd 0 vfc_divider
 XCORE va vs vs ich isk t0 t1 t2 t3 t4 nb pb ncas pcas vdd 0 vfc_vic_core
 
 * one path into the held ramp node, the other to its dump

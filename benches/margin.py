@@ -73,7 +73,7 @@ def circuit_text(corner) -> str:
         "",
         *source_lines(corner, 16, 0.85, "in"),
         "",
-        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
+        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 range t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
         "CFOUT fout 0 200f",
         "",
         "* ramp state and VCAP forced over the switch drivers",

@@ -25,7 +25,7 @@ RT3 t3 0 1k
 RT4 vdd t4 1k
 
 * converter and output load
-XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 t0 t1 t2 t3 t4 fout vdd 0 vfc_top
+XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 0 t0 t1 t2 t3 t4 fout vdd 0 vfc_top
 CFOUT fout 0 200f
 .ic v(xdut.vcap)=0.32 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
 

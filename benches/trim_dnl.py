@@ -36,7 +36,7 @@ VT4 t4 0 0
 * front end and ramp with the capacitor node held at mid-swing
 XBIAS nb pb ncas pcas vdd 0 vfc_bias
 XMUX vin vref12 vref03 sel_in sel_12 sel_03 muxout vdd 0 vfc_mux
-XDIV muxout va 0 vfc_divider
+XDIV muxout va 0 vdd 0 vfc_divider
 XCORE va vs vs ich isk t0 t1 t2 t3 t4 nb pb ncas pcas vdd 0 vfc_vic_core
 XRAMP ich isk vcap chg chg_b dis dis_b vdd 0 vfc_ramp
 VCHG chg 0 0

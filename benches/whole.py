@@ -72,12 +72,14 @@ def core_lines(corner: Corner) -> list[str]:
     return [f".include {ROOT / 'circuits' / 'vfc_vic_core.spice'}"]
 
 
-def source_lines(corner: Corner, code: int, vin: float, select: str) -> list[str]:
-    """Supply, bench current, references, input, selects and trim, as the logic holds them."""
+def source_lines(corner: Corner, code: int, vin: float, select: str, tap: int = 0) -> list[str]:
+    """Supply, bench current, references, input, selects, range tap and trim, as the logic holds them."""
     if select not in SELECTS:
         raise SimulationError(f"unknown select {select}")
     if not 0 <= code <= 31:
         raise SimulationError(f"code {code} out of range")
+    if tap not in (0, 1):
+        raise SimulationError(f"range {tap} is neither 0 nor 1")
     bits = [(code >> i) & 1 for i in range(5)]
     levels = {name: (corner.vdd if select == name else 0.0) for name in SELECTS}
     lines = [
@@ -98,27 +100,28 @@ def source_lines(corner: Corner, code: int, vin: float, select: str) -> list[str
     ]
     for name in SELECTS:
         lines += [f"VSEL{name} sel{name}s 0 {levels[name]}", f"RSEL{name} sel{name}s sel_{name} 1k"]
+    lines += [f"VRANGE ranges 0 {tap * corner.vdd}", "RRANGE ranges range 1k"]
     for i, bit in enumerate(bits):
         lines += [f"VT{i} t{i}s 0 {bit * corner.vdd}", f"RT{i} t{i}s t{i} 1k"]
     return lines
 
 
 def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None,
-              step: float = TIME_STEP) -> str:
+              step: float = TIME_STEP, tap: int = 0) -> str:
     """Type out one transient of the whole converter."""
     lines = [
-        f"* whole converter, code {code}, input {vin} V, select {select}",
+        f"* whole converter, code {code}, input {vin} V, select {select}, range {tap}",
         *include_lines(corner),
     ]
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += [""] + source_lines(corner, code, vin, select)
+    lines += [""] + source_lines(corner, code, vin, select, tap)
     lines += [
         "",
         "* output load",
         "CFOUT fout 0 200f",
         "",
-        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
+        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 range t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
         "",
         "* start on the charging ramp just above VL",
         f".ic v(xdut.vcap)=0.32 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={corner.vdd}",
@@ -157,7 +160,7 @@ def run_deck(text: str, folder: Path, name: str) -> Path:
 
 
 def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10,
-                   step: float = TIME_STEP, estimate: float | None = None) -> float:
+                   step: float = TIME_STEP, estimate: float | None = None, tap: int = 0) -> float:
     """Period of the whole converter at one code, from a transient of about ten periods.
 
     Give an estimate of the period from a run of this corner to shorten the
@@ -167,9 +170,9 @@ def measure_period(corner: Corner, code: int, vin: float, select: str = "12", te
         tstop = (periods + 1.5) * expected_period(vin, code) * 1.3
     else:
         tstop = (periods + 1.2) * estimate * 1.15
-    tag = f"{select}_{vin:g}_{code}_{step * 1e9:g}ns" + ("" if temp is None else f"_{temp:g}C")
+    tag = f"{select}_{vin:g}_{code}_{step * 1e9:g}ns" + ("" if temp is None else f"_{temp:g}C") + ("" if tap == 0 else f"_range{tap}")
     wave = corner.folder / f"{tag}.fout"
-    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step), corner.folder, tag)
+    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step, tap), corner.folder, tag)
     try:
         edges = file_edges(wave, corner.vdd / 2, "rising")
         return period(edges, skip=1)

@@ -1,13 +1,13 @@
 * Bunvic converter
 
-.subckt vfc_top VIN VREF12 VREF03 NB SEL_IN SEL_12 SEL_03 T0 T1 T2 T3 T4 FOUT VDD VSS
+.subckt vfc_top VIN VREF12 VREF03 NB SEL_IN SEL_12 SEL_03 RANGE T0 T1 T2 T3 T4 FOUT VDD VSS
 
 * bias
 XBIAS NB PB NCAS PCAS VDD VSS vfc_bias
 
 * input selection and scaling
 XMUX VIN VREF12 VREF03 SEL_IN SEL_12 SEL_03 MUXOUT VDD VSS vfc_mux
-XDIV MUXOUT VA VSS vfc_divider
+XDIV MUXOUT VA RANGE VDD VSS vfc_divider
 
 * voltage-to-current core, its feedback input joined to Rs here
 XCORE VA VS VS ICH ISK T0 T1 T2 T3 T4 NB PB NCAS PCAS VDD VSS vfc_vic_core
