@@ -101,17 +101,18 @@ def thresholds_and_control(ports) -> list[str]:
     return ["", *bias_and_thresholds(ports), "", ".control", "set num_threads=1"]
 
 
-def static_deck(corner, ports, passes, temp) -> str:
-    """The converter at 1.2 V with its ramp state forced and VCAP held."""
+def static_deck(corner, ports, passes, temp, extra=()) -> str:
+    """The converter at 1.2 V with its ramp state forced and VCAP held, and any further analyses after the passes."""
     lines = ["* converter held static", blocks_text(corner, ports, temp)]
     lines += supply_lines(corner.vdd)
+    lines += ["VRANGE range 0 0"]
     lines += [f"VT{i} t{i} 0 0" for i in range(5)]
     lines += [
         "",
         "* input selection and voltage-to-current converter",
         instance("XMUX", "vfc_mux", {"VIN": "vin", "VREF12": "vref12", "VREF03": "vref03", "SEL_IN": "sel_in",
                                      "SEL_12": "sel_12", "SEL_03": "sel_03", "OUT": "muxout", "VDD": "vdd", "VSS": "0"}, ports),
-        instance("XDIV", "vfc_divider", {"TOP": "muxout", "OUT": "va", "RANGE": "0", "VDD": "vdd", "VSS": "0"}, ports),
+        instance("XDIV", "vfc_divider", {"TOP": "muxout", "OUT": "va", "RANGE": "range", "VDD": "vdd", "VSS": "0"}, ports),
         instance("XOTA", "vfc_ota", {"INP": "va", "INN": "vs", "OUT": "gate", "NB": "nb", "PB": "pb", "NCAS": "ncas",
                                      "PCAS": "pcas", "VDD": "vdd", "VSS": "0"}, ports),
         instance("XFOL", "vfc_follower", {"GATE": "gate", "DRAIN": "min_follower", "SOURCE": "vs", "VSS": "0"}, ports),
@@ -137,6 +138,7 @@ def static_deck(corner, ports, passes, temp) -> str:
     for label in passes:
         lines += draw_lines(label)
         lines += current_lines(label, corner.vdd)
+    lines += list(extra)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -318,6 +320,12 @@ def whole_converter(measured: Pass) -> Converter:
 
 def measure(corner, passes: tuple[str, ...] = ("sample",), temp: float | None = None, tag: str = "fit") -> dict[str, Pass]:
     """Run the ramp and static decks and gather each pass."""
+    return measure_results(corner, passes, temp, tag)[0]
+
+
+def measure_results(corner, passes: tuple[str, ...] = ("sample",), temp: float | None = None, tag: str = "fit",
+                    extra=()) -> tuple[dict[str, Pass], dict[tuple[str, str, str], float]]:
+    """Run the ramp and static decks, with any further static analyses, and gather each pass and every printed value."""
     netlists = [corner.netlist] + [ROOT / "circuits" / f"{block}.spice" for block in CORE_BLOCKS]
     ports = subcircuit_ports(*netlists)
     ports["netlist"] = list(subcircuit_ports(corner.netlist))
@@ -331,7 +339,7 @@ def measure(corner, passes: tuple[str, ...] = ("sample",), temp: float | None = 
         raise SimulationError(f"loop delay missing from {log}") from None
 
     # Measure the currents and the capacitance
-    log = run_deck(static_deck(corner, ports, passes, temp), corner.folder, f"{tag}_static")
+    log = run_deck(static_deck(corner, ports, passes, temp, extra), corner.folder, f"{tag}_static")
     results.update(read_results(log.read_text()))
-    return {label: read_pass(results, label, delays) for label in passes}
+    return {label: read_pass(results, label, delays) for label in passes}, results
 
