@@ -150,14 +150,16 @@ def model_lines(osdi: Path, fit: Fit) -> list[str]:
 
 
 def table_deck(osdi: Path, fit: Fit, points, temp: float, vdd: float) -> str:
-    """The model alone at a list of (select, range, code, input) points."""
+    """The model alone at a list of (select, range, code, input) points, each at its fifth entry's temperature or else at temp."""
     lines = ["* fitted model at static points", *model_lines(osdi, fit), f".temp {temp}",
              "VIN vin 0 0", "VR12 vref12 0 1.2", "VR03 vref03 0 0.3",
              "VSIN sel_in 0 0", "VS12 sel_12 0 0", "VS03 sel_03 0 0", "VTAP tap 0 0",
              *(f"VT{i} t{i} 0 0" for i in range(5)),
              "NVFC vin vref12 vref03 sel_in sel_12 sel_03 tap t0 t1 t2 t3 t4 fmhz vfc_fitted",
              "RLOAD fmhz 0 1Meg", "", ".control", "set num_threads=1", f"pre_osdi {osdi}"]
-    for number, (select, tap, code, vin) in enumerate(points):
+    for number, point in enumerate(points):
+        select, tap, code, vin = point[:4]
+        lines.append(f"option temp = {point[4] if len(point) > 4 else temp}")
         lines += [f"alter vsin dc = {vdd if select == 'in' else 0}", f"alter vs12 dc = {vdd if select == '12' else 0}",
                   f"alter vs03 dc = {vdd if select == '03' else 0}", f"alter vtap dc = {vdd * tap}", f"alter vin dc = {vin}"]
         lines += [f"alter vt{i} dc = {vdd * ((code >> i) & 1)}" for i in range(5)]
