@@ -53,18 +53,22 @@ RCLK clks clk_a 50
 CCLK clk_a 0 50f
 VRST rsts 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 200e-12:.6g} {vdd})
 RRST rsts rst_a 50
+VRANGE ranges 0 0
+RRANGE ranges range_a 50
 
 * calibration logic
-aadc [clk_a rst_a fout] [clk rst_n fout_d] to_logic
+aadc [clk_a rst_a range_a fout] [clk rst_n range_d fout_d] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-acal [clk rst_n fout_d]
-+ [sel_in_d sel_12_d sel_03_d t4_d t3_d t2_d t1_d t0_d done_d error_d
+acal [clk rst_n range_d fout_d]
++ [range_tap_d sel_in_d sel_12_d sel_03_d t4_d t3_d t2_d t1_d t0_d done_d error_d
 +  o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] calibration
 .model calibration d_cosim simulation="{library}" delay=100p
-adac [sel_in_d sel_12_d sel_03_d t4_d t3_d t2_d t1_d t0_d] [sel_in_l sel_12_l sel_03_l t4_l t3_l t2_l t1_l t0_l] from_logic
+adac [range_tap_d sel_in_d sel_12_d sel_03_d t4_d t3_d t2_d t1_d t0_d]
++ [range_l sel_in_l sel_12_l sel_03_l t4_l t3_l t2_l t1_l t0_l] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 
 * logic outputs drive the converter through their output resistance
+RRT range_l range 1k
 RSIN sel_in_l sel_in 1k
 RS12 sel_12_l sel_12 1k
 RS03 sel_03_l sel_03 1k
@@ -75,7 +79,7 @@ RT3 t3_l t3 1k
 RT4 t4_l t4 1k
 
 * converter and output load
-XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 0 t0 t1 t2 t3 t4 fout vdd 0 vfc_top
+XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 range t0 t1 t2 t3 t4 fout vdd 0 vfc_top
 CFOUT fout 0 200f
 .ic v(xdut.vcap)=0.32 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={vdd}
 

@@ -9,9 +9,12 @@ module tb_reset;
     logic clk   = 1'b0;
     logic rst_n = 1'b1;
     logic fout  = 1'b0;
+
+    // Hold RANGE high so that the range tap leaves its reset value
+    logic range_pin = 1'b1;
     bit   clock_running = 1'b1;
 
-    logic        sel_in, sel_12, sel_03, done, error;
+    logic        range_tap, sel_in, sel_12, sel_03, done, error;
     logic [4:0]  trim;
     logic [11:0] offset;
 
@@ -20,16 +23,18 @@ module tb_reset;
     int wrong   = 0;
 
     vfc_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .fout   (fout),
-        .sel_in (sel_in),
-        .sel_12 (sel_12),
-        .sel_03 (sel_03),
-        .trim   (trim),
-        .done   (done),
-        .error  (error),
-        .offset (offset)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .fout      (fout),
+        .range_pin (range_pin),
+        .range_tap (range_tap),
+        .sel_in    (sel_in),
+        .sel_12    (sel_12),
+        .sel_03    (sel_03),
+        .trim      (trim),
+        .done      (done),
+        .error     (error),
+        .offset    (offset)
     );
 
     always #(CLK_PERIOD / 2.0) if (clock_running) clk = ~clk;
@@ -37,13 +42,13 @@ module tb_reset;
 
     // Count unknown and wrong outputs
     task automatic sample(input string when, input bit in_reset);
-        logic [21:0] outputs;
-        outputs = {sel_in, sel_12, sel_03, trim, done, error, offset};
+        logic [22:0] outputs;
+        outputs = {range_tap, sel_in, sel_12, sel_03, trim, done, error, offset};
         checks++;
         if ($isunknown(outputs)) begin
             unknown++;
             $display("  FAIL %s: unknown output %b at %0t", when, outputs, $time);
-        end else if (in_reset && outputs !== {3'b000, 5'd16, 2'b00, 12'd0}) begin
+        end else if (in_reset && outputs !== {4'b0000, 5'd16, 2'b00, 12'd0}) begin
             wrong++;
             $display("  FAIL %s: output %b is not the reset value", when, outputs);
         end
@@ -77,7 +82,8 @@ module tb_reset;
         // Wait for done, then reset with the clock stopped
         wait (done === 1'b1);
         sample("done", 1'b0);
-        $display("  done after %0t, error %b, trim %0d, offset %0d", $time, error, trim, offset);
+        $display("  done after %0t, error %b, trim %0d, offset %0d, range tap %b",
+                 $time, error, trim, offset, range_tap);
         @(negedge clk);
         clock_running = 1'b0;
         #100;

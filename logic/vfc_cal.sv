@@ -9,6 +9,8 @@ module vfc_cal #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        fout,
+    input  logic        range_pin,
+    output logic        range_tap,
     output logic        sel_in,
     output logic        sel_12,
     output logic        sel_03,
@@ -65,6 +67,7 @@ module vfc_cal #(
 
     logic [4:0]  best_code;
     logic [11:0] best_count;
+    logic        range_sampled;
 
     // Keep the count at the start code and the kept count for the benches.
     // No port reads them, so synthesis removes them.
@@ -162,6 +165,8 @@ module vfc_cal #(
             sel_in          <= 1'b0;
             sel_12          <= 1'b0;
             sel_03          <= 1'b0;
+            range_tap       <= 1'b0;
+            range_sampled   <= 1'b0;
             trim            <= 5'(START_CODE);
             bit_index       <= 3'(START_BIT);
             first_step      <= 1'b1;
@@ -189,16 +194,19 @@ module vfc_cal #(
             if (edge_lost || count_full || watchdog_expired) begin
                 sel_in <= 1'b0;
                 sel_12 <= 1'b0;
-                sel_03 <= 1'b0;
-                done   <= 1'b1;
-                error  <= 1'b1;
-                state  <= STOPPED;
+                sel_03    <= 1'b0;
+                range_tap <= 1'b0;
+                done      <= 1'b1;
+                error     <= 1'b1;
+                state     <= STOPPED;
             end else begin
                 case (state)
+                    // Sample RANGE on the first clock after release
                     START: begin
-                        sel_12       <= 1'b1;
-                        settle_count <= 8'd0;
-                        state        <= SETTLE_12;
+                        range_sampled <= range_pin;
+                        sel_12        <= 1'b1;
+                        settle_count  <= 8'd0;
+                        state         <= SETTLE_12;
                     end
 
                     SETTLE_12, SETTLE_03: begin
@@ -272,8 +280,12 @@ module vfc_cal #(
                     end
 
                     // Keep every select low for one cycle
+                    // Switch the divider's tap with the 0.3 V reference
+                    // The search always runs at a = 0.25, because 1.2 V at a = 0.5 would
+                    // exceed the amplifier's 400 mV input range.
                     GAP_03: begin
                         sel_03       <= 1'b1;
+                        range_tap    <= range_sampled;
                         settle_count <= 8'd0;
                         state        <= SETTLE_03;
                     end

@@ -9,10 +9,11 @@ module vfc_cal_cosim #(
     parameter int START_CODE = 16,
     parameter int START_BIT  = 4
 ) (
-    input  logic [2:0]  cosim_in,
-    output logic [21:0] cosim_out
+    input  logic [3:0]  cosim_in,
+    output logic [22:0] cosim_out
 );
 
+    logic        range_tap;
     logic        sel_in;
     logic        sel_12;
     logic        sel_03;
@@ -25,18 +26,20 @@ module vfc_cal_cosim #(
         .START_CODE (START_CODE),
         .START_BIT  (START_BIT)
     ) calibration (
-        .clk    (cosim_in[2]),
-        .rst_n  (cosim_in[1]),
-        .fout   (cosim_in[0]),
-        .sel_in (sel_in),
-        .sel_12 (sel_12),
-        .sel_03 (sel_03),
-        .trim   (trim),
-        .done   (done),
-        .error  (error),
-        .offset (offset)
+        .clk       (cosim_in[3]),
+        .rst_n     (cosim_in[2]),
+        .range_pin (cosim_in[1]),
+        .fout      (cosim_in[0]),
+        .range_tap (range_tap),
+        .sel_in    (sel_in),
+        .sel_12    (sel_12),
+        .sel_03    (sel_03),
+        .trim      (trim),
+        .done      (done),
+        .error     (error),
+        .offset    (offset)
     );
 
-    assign cosim_out = {sel_in, sel_12, sel_03, trim, done, error, offset};
+    assign cosim_out = {range_tap, sel_in, sel_12, sel_03, trim, done, error, offset};
 
 endmodule
