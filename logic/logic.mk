@@ -16,6 +16,7 @@ LOGIC_VERILATOR_FLAGS = --top-module vfc_cal_cosim $(LOGIC_DEFINES) \
 	-Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD
 
 LOGIC_IVERILOG = iverilog -g2012 $(LOGIC_DEFINES)
+PYTHON ?= python3
 
 .PHONY: logic logic-cosim logic-test logic-reset logic-bench logic-clean
 
@@ -53,10 +54,12 @@ logic-reset: $(LOGIC_DIR)/tb_reset.sv $(LOGIC_DIR)/vfc_cal.sv
 	$(LOGIC_IVERILOG) -s tb_reset -o $(LOGIC_BUILD)/tb_reset.vvp $^ $(LOGIC_CELLS)
 	vvp -n $(LOGIC_BUILD)/tb_reset.vvp
 
+# Run the self-checking bench on the converter table that the logic bench writes
 logic-bench: $(LOGIC_DIR)/tb_vfc_cal.sv $(LOGIC_DIR)/vfc_cal.sv
 	@mkdir -p $(LOGIC_BUILD)
+	$(PYTHON) benches/logic.py --table $(LOGIC_BUILD)
 	$(LOGIC_IVERILOG) -s tb_vfc_cal -o $(LOGIC_BUILD)/tb_vfc_cal.vvp $^ $(LOGIC_CELLS)
-	vvp -n $(LOGIC_BUILD)/tb_vfc_cal.vvp
+	vvp -n $(LOGIC_BUILD)/tb_vfc_cal.vvp +table=$(LOGIC_BUILD)/converter.table
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)
