@@ -100,8 +100,9 @@ module tb_reset;
 
         $display("tb_reset: unknown outputs %0d, wrong reset values %0d", unknown, wrong);
         $display("tb_reset: %0d passed, %0d failed", checks - unknown - wrong, unknown + wrong);
+        // Fail the run by its exit status alone, because a fatal message would read as a crash
         if (unknown + wrong != 0)
-            $fatal(1, "tb_reset failed");
+            $finish_and_return(1);
         $finish;
     end
 

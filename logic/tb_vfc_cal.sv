@@ -667,19 +667,25 @@ module tb_vfc_cal;
 
     // Check an output that stops
     // Once counting has begun, the error comes 1026 to 1027 clock periods after the last rising edge:
-    // two to three periods through the synchronizer and 1024 periods of the edge timer.
+    // two to three periods through the synchronizer and 1024 periods of the edge timer. Stopped in the
+    // settle, it comes 1224.5 periods after release: the start, 200 periods of settle and 1024 more.
     task automatic check_stopped(input string name, input bit in_settle);
         real silence;
+        real after_release;
         silence = (done_time - last_rise_time) / CLK_PERIOD;
+        after_release = (done_time - release_time) / CLK_PERIOD;
+        check_error(name, -1.0, 0.0);
         if (in_settle)
-            check_error(name, (1.0 + 200.0 + 1024.0) * CLK_PERIOD, 2.0 * CLK_PERIOD);
+            $display("%s: output stopped at %0.2f us, error %0.2f clock periods after release",
+                     name, (stop_time - release_time) / 1000.0, after_release);
         else
-            check_error(name, -1.0, 0.0);
-        $display("%s: output stopped at %0.2f us, error %0.1f clock periods after the last edge",
-                 name, (stop_time - release_time) / 1000.0, silence);
+            $display("%s: output stopped at %0.2f us, error %0.2f clock periods after the last edge",
+                     name, (stop_time - release_time) / 1000.0, silence);
         check({name, " output stopped"}, stop_time > 0.0);
-        if (!in_settle)
-            check({name, " edge timeout"}, silence > 1025.9 && silence < 1027.1);
+        if (in_settle)
+            check({name, " edge timeout"}, after_release > 1224.4 && after_release < 1224.6);
+        else
+            check({name, " edge timeout"}, silence > 1025.99 && silence < 1027.01);
     endtask
 
     // Assert reset in one state, check every output, and release with the next RANGE
@@ -886,8 +892,9 @@ module tb_vfc_cal;
             run_corner(corner);
 
         $display("tb_vfc_cal: checks %0d, errors %0d", checks, errors);
+        // Fail the run by its exit status alone, because a fatal message would read as a crash
         if (errors != 0)
-            $fatal(1, "tb_vfc_cal failed");
+            $finish_and_return(1);
         $finish;
     end
 
