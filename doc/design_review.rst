@@ -51,7 +51,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - A slow or stuck oscillator gives no DONE, or a wrapped offset.
      - medium
      - A 190 us watchdog, a 1024-cycle edge timeout and saturating counters raise ERROR and DONE. Reaching code 0 or 31 is not an error.
-     - logic/tb_vfc_cal.sv runs each error path in Icarus. The locked logic bench around the model is not built yet.
+     - logic bench: logic/tb_vfc_cal.sv stops the output in each phase and runs slow, saturating and watchdog cases at every corner of the converter table. The table comes from nominal equations until the model writes it.
    * - R9
      - CI too long on two cores.
      - medium

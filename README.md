@@ -58,6 +58,8 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 
 After reset the logic selects VREF12, sets code 16 and waits 5 us. Each step applies a code on a FOUT edge and counts CLK over the eight periods that begin at the following edge, because the code reaches the mirror 50 to 75 ns after the edge that applies it. A higher code gives a higher frequency and a lower count. Five binary steps are followed by one step at the other code that brackets the target, and the logic keeps the nearer of the two by abs(9·count − 4000), which puts the target at exactly 720 kHz. It then selects VREF03, waits 5 us and stores the eight-period count as OFFSET. Last it selects VIN, waits 5 us so that the converter settles on the node under test, raises DONE and stops its own clock.
 
+The logic samples RANGE on the first clock after RST_N is released. The search always runs with the divider at 0.25, because 1.2 V at 0.5 would exceed the amplifier's input range. The divider's tap switches to the sampled range together with the VREF03 select, so OFFSET is counted in the range that you chose and the node under test is converted in it after DONE. doc/vfc_cal.md describes the logic, its error paths and its testbenches.
+
 ## Input resistance
 
 VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operating point of vfc_mux and vfc_divider). The calibration runs on VREF12, so the resistance of the node's source divides with the input and is not calibrated out. Each kohm of source resistance lowers the gain by 0.081%.
@@ -89,7 +91,7 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 324.6 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The logic's self-checking bench is newer than that run. A `signoff sim signoff/bunvic.toml logic` run of this revision gave 0 errors in 1101 checks, on a converter table written from the transfer equations with nominal numbers (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
 The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 
@@ -123,4 +125,4 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors 
 
 ## What is not built yet
 
-The Verilog-A model, the logic's bench around the model, the OpenROAD flow, the planted model and logic faults, the second range and the datasheet are not built yet. The make targets model, datasheet and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.
+The Verilog-A model, the OpenROAD flow, the planted model fault, the second range's analog bench and the datasheet are not built yet. The logic's self-checking bench runs on a converter table written from the transfer equations with nominal numbers until the model can write it at each corner. The make targets model, datasheet and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.

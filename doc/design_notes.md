@@ -545,3 +545,7 @@ Each command bench prints the CPU time of its ngspice runs. The figures below co
 | jitter | 13 | 12 | 10 |
 
 Linearity's 0.1 V point, three periods at 60 kHz on the extracted core, remains the longest single transient.
+
+## Logic bench under Icarus and the sign-off
+
+The first runs of the table-driven logic bench gave no converter edges at all and then read every table line as a 1.2 V entry. Icarus 13 returned true from $isunknown on a concatenation inside a function although every bit was known, and it matched a string case item wrongly. The bench now tests each signal with its own $isunknown and compares strings with ==. The planted logic fault then ended the bench with $fatal, whose message the sign-off read as a crash rather than as a count of failed checks. Both Icarus benches now print their summary and end with $finish_and_return(1) on a failure, so make still stops and the log holds only the counts.
