@@ -192,8 +192,8 @@ module vfc_cal #(
                 edge_timer <= edge_timer + 10'd1;
 
             if (edge_lost || count_full || watchdog_expired) begin
-                sel_in <= 1'b0;
-                sel_12 <= 1'b0;
+                sel_in    <= 1'b0;
+                sel_12    <= 1'b0;
                 sel_03    <= 1'b0;
                 range_tap <= 1'b0;
                 done      <= 1'b1;
@@ -280,11 +280,11 @@ module vfc_cal #(
                     end
 
                     // Keep every select low for one cycle
-                    // Switch the divider's tap with the 0.3 V reference
-                    // The search always runs at a = 0.25, because 1.2 V at a = 0.5 would
-                    // exceed the amplifier's 400 mV input range.
                     GAP_03: begin
                         sel_03       <= 1'b1;
+
+                        // Switch the divider's tap only here, because 1.2 V at a = 0.5
+                        // would exceed the amplifier's 400 mV input range.
                         range_tap    <= range_sampled;
                         settle_count <= 8'd0;
                         state        <= SETTLE_03;
