@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/bunvic.toml
 PYTHON ?= python3
 
-.PHONY: all setup test sim cal core crossings mismatch-check check signoff clean
+.PHONY: all setup test sim cal core model sweep-long crossings mismatch-check check signoff clean
 
 all: logic test
 
@@ -26,6 +26,18 @@ sim: core
 # Trim search at one corner, on the extracted core
 cal: core
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# Model fit, whole calibration on the model and agreement with the transistors
+# Keep the fitted card, which the logic bench reads for its converter table.
+model: logic-cosim core
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) -j 2
+	mkdir -p model/fitted
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/vfc_fitted.model model/fitted/$(CORNER).model
+
+# 65-point linearity and temperature sweeps on the model, recorded in doc/sweeps whatever their outcome
+sweep-long:
+	-signoff sim benches/studies.toml sweep_long --corner $(CORNER) --out build/sweep_long/$(CORNER) -j 1
+	test -s doc/sweeps/sweep_long_$(CORNER).md
 
 # Drawn core and its picture
 # Magic reads no standard input, so a failing script stops instead of waiting at its prompt.

@@ -10,37 +10,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunvic.model import Ramp  # noqa: E402
+from vamodel import compile_model, evaluate, read_fitted  # noqa: E402
+from whole import SimulationError  # noqa: E402
 
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 RUN_SECONDS = 600
 
 
 def converter_table(folder: Path) -> Path:
-    """Write the converter's frequency at every corner, select, range and code, and return the file.
+    """Write the fitted model's frequency at every corner, select, range and code, and return the file.
 
-    The frequencies come from the transfer equations with nominal numbers, not
-    from a fitted model: 600 kHz/V at K = 1, K = (45 + code)/60, 10 ns of loop
-    delay per crossing, an untrimmed factor for each corner, and range 1
-    doubling the gain. The node under test is taken at 0.6 V, inside both
-    ranges, and 1.2 V is given in range 0 alone, because the search never
-    runs in range 1.
+    Each corner's card in model/fitted comes from the model bench's block runs
+    at that corner. The node under test is taken at 0.6 V, inside both ranges,
+    and 1.2 V is given in range 0 alone, because the search never runs in range 1.
     """
-    factors = {"tt": 1.0, "ss_cold": 0.77, "ff_hot": 1.26}
+    fitted = sorted((ROOT / "model" / "fitted").glob("*.model"))
+    if not fitted:
+        raise SimulationError("no fitted model in model/fitted; run make model")
+    osdi = compile_model(folder)
     inputs = (("12", 1.2, (0,)), ("03", 0.3, (0, 1)), ("in", 0.6, (0, 1)))
-    capacitance, high, low, rs = 26e-12, 0.7, 0.3, 20e3
-    ramp = Ramp(capacitance, capacitance, high, low, 10e-9, 10e-9)
 
     lines = ["# corner select range code frequency_hz"]
-    for corner, factor in factors.items():
-        for select, volts, ranges in inputs:
-            for range_value in ranges:
-                divider = 0.5 if range_value else 0.25
-
-                # Scale the current by the corner's factor, so that f at K = 1 moves by it before the delay
-                for code in range(32):
-                    current = factor * (45 + code) / 60 * divider * volts / rs
-                    lines.append(f"{corner} {select} {range_value} {code} {ramp.frequency(current, current):.3f}")
+    for path in fitted:
+        corner, vdd, temp, fit = read_fitted(path)
+        print(f"logic: converter table at {corner} from {path.name}", flush=True)
+        points = [(select, range_value, code, volts) for select, volts, ranges in inputs for range_value in ranges for code in range(32)]
+        frequencies = evaluate(osdi, fit, points, temp, vdd, folder, f"table_{corner}")
+        lines += [f"{corner} {select} {range_value} {code} {frequency:.3f}"
+                  for (select, range_value, code, _), frequency in zip(points, frequencies)]
 
     path = folder / "converter.table"
     path.write_text("\n".join(lines) + "\n")
@@ -109,7 +106,11 @@ def main() -> int:
         return 1
 
     # Self-checking bench around the converter table
-    table = converter_table(folder)
+    try:
+        table = converter_table(folder)
+    except SimulationError as problem:
+        print(f"logic: {problem}", file=sys.stderr)
+        return 1
     print(f"logic: converter table {table}", flush=True)
     print("logic: compiling the self-checking bench in Icarus", flush=True)
     bench_image = folder / "tb_vfc_cal.vvp"
