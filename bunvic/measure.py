@@ -166,3 +166,39 @@ def error_pct(value: float, reference: float) -> float:
     if reference == 0 or not np.isfinite(reference) or not np.isfinite(value):
         raise MeasurementError(f"cannot take an error of {value} against {reference}")
     return 100.0 * (value - reference) / reference
+
+
+def gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies) -> float:
+    """Regression gain of one range over that of a reference range, from the reference's end points.
+
+    reference_inputs are the two inputs of the reference range that put the same
+    voltage on the converter as the lowest and the highest of inputs. The
+    reference range's regression gain over inputs scaled to the same converter
+    voltages is then this range's regression gain times the ratio of the two end
+    point slopes, because the converter's bow follows its own voltage and is the
+    same in both ranges. The ratio of the regression gains is therefore the ratio
+    of the end point slopes.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    reference_inputs = np.asarray(reference_inputs, dtype=float)
+    reference_frequencies = np.asarray(reference_frequencies, dtype=float)
+
+    # Check the points
+    if inputs.ndim != 1 or inputs.shape != frequencies.shape or inputs.size < 2:
+        raise MeasurementError(f"inputs and frequencies must be 1-D of one length of 2 or more, got {inputs.shape} and {frequencies.shape}")
+    if reference_inputs.shape != (2,) or reference_frequencies.shape != (2,):
+        raise MeasurementError(f"the reference range needs exactly two points, got {reference_inputs.shape} and {reference_frequencies.shape}")
+    values = (inputs, frequencies, reference_inputs, reference_frequencies)
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise MeasurementError("a point holds a non-finite value")
+    if np.unique(inputs).size != inputs.size or reference_inputs[0] == reference_inputs[1]:
+        raise MeasurementError("inputs repeat a value")
+
+    # Take the end point slopes
+    low, high = int(np.argmin(inputs)), int(np.argmax(inputs))
+    slope = (frequencies[high] - frequencies[low]) / (inputs[high] - inputs[low])
+    reference_slope = (reference_frequencies[1] - reference_frequencies[0]) / (reference_inputs[1] - reference_inputs[0])
+    if slope == 0 or reference_slope == 0:
+        raise MeasurementError("an end point slope is zero")
+    return float(slope / reference_slope)

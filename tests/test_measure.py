@@ -10,6 +10,7 @@ from bunvic.measure import (
     file_edges,
     file_frequency,
     frequency,
+    gain_ratio,
     linearity,
     period,
     period_jitter_pct,
@@ -189,3 +190,63 @@ def test_error_pct():
     assert error_pct(712.8, 720.0) == pytest.approx(-1.0)
     with pytest.raises(MeasurementError):
         error_pct(1.0, 0.0)
+
+
+def bowed(volts):
+    """A converter whose bow follows its own input voltage."""
+    return 60e3 + 2.4e6 * volts * (1 - 0.02 * volts / 0.4)
+
+
+RANGE_INPUTS = np.linspace(0.05, 0.8, 9)
+
+
+def test_gain_ratio_of_divider_ratios():
+    frequencies = bowed(0.5 * RANGE_INPUTS)
+    reference = bowed(0.25 * np.array([0.1, 1.6]))
+    assert gain_ratio(RANGE_INPUTS, frequencies, [0.1, 1.6], reference) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_gain_ratio_matches_nine_point_regressions():
+    frequencies = bowed(0.5 * 1.003 * RANGE_INPUTS)
+    reference_inputs = 2 * RANGE_INPUTS
+    reference = bowed(0.25 * reference_inputs)
+    expected = linearity(RANGE_INPUTS, frequencies).slope / linearity(reference_inputs, reference).slope
+    ratio = gain_ratio(RANGE_INPUTS, frequencies, [0.1, 1.6], reference[[0, -1]])
+    assert expected == pytest.approx(2.006, rel=1e-4)
+    assert ratio == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.01, 2.02), (0.99, 1.98)])
+def test_gain_ratio_unequal_both_ways(scale, expected):
+    frequencies = bowed(0.5 * scale * RANGE_INPUTS)
+    reference = bowed(0.25 * np.array([0.1, 1.6]))
+    assert gain_ratio(RANGE_INPUTS, frequencies, [0.1, 1.6], reference) == pytest.approx(expected, rel=1e-3)
+
+
+def test_gain_ratio_swapped_ranges_halve():
+    frequencies = bowed(0.5 * RANGE_INPUTS)
+    reference = bowed(0.25 * np.array([0.1, 1.6]))
+    swapped = gain_ratio([0.1, 1.6], reference, RANGE_INPUTS[[0, -1]], frequencies[[0, -1]])
+    assert swapped == pytest.approx(0.5, rel=1e-12)
+
+
+def test_gain_ratio_order_of_points():
+    frequencies = bowed(0.5 * RANGE_INPUTS)
+    reference = bowed(0.25 * np.array([0.1, 1.6]))
+    assert gain_ratio(RANGE_INPUTS[::-1], frequencies[::-1], [1.6, 0.1], reference[::-1]) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "inputs, frequencies, reference_inputs, reference_frequencies",
+    [
+        ([0.05, 0.8], [60e3, 960e3], [0.1], [60e3]),
+        ([0.05, 0.8], [60e3, 960e3], [0.1, 0.1], [60e3, 960e3]),
+        ([0.05, 0.8], [60e3, np.nan], [0.1, 1.6], [60e3, 960e3]),
+        ([0.05, 0.8], [60e3, 960e3, 1e6], [0.1, 1.6], [60e3, 960e3]),
+        ([0.05, 0.8], [60e3, 960e3], [0.1, 1.6], [60e3, 60e3]),
+        ([0.05], [60e3], [0.1, 1.6], [60e3, 960e3]),
+    ],
+)
+def test_gain_ratio_refuses(inputs, frequencies, reference_inputs, reference_frequencies):
+    with pytest.raises(MeasurementError):
+        gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies)
