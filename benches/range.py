@@ -13,11 +13,13 @@ from bunvic.measure import gain_ratio, linearity
 INPUTS = np.linspace(0.05, 0.8, 9)
 POINT_PERIODS = 3
 
-# Range 0's gain comes from its two inputs that put range 1's end points on VA (0.025 and 0.4 V).
-# The converter's bow follows VA alone, so it cancels between the two ranges and the end point
-# slopes give the ratio of the nine-point regression gains within 0.01% for a divider error of
-# 0.3%. Range 0 at all nine inputs would double the bench's CPU time for no better figure.
-REFERENCE_INPUTS = (0.1, 1.6)
+# Take range 0 at the three inputs that put range 1's ends and middle on VA, not at all nine.
+# The converter's bow follows VA and cancels between the ranges, but the multiplexer's loss
+# follows VIN and bows by up to 0.3% near 1 V. Two end points then miss range 0's nine-point
+# gain by up to 0.1% at ss_cold, and three points fitted by a parabola come within 0.023% at
+# every corner (operating points of the front end, schematic).
+REFERENCE_INPUTS = (0.1, 0.85, 1.6)
+SCALE = 2.0
 
 
 def main() -> int:
@@ -34,7 +36,7 @@ def main() -> int:
 
         def convert(point):
             vin, tap = point
-            estimate = selection.period * 1.2 / (vin * (1 + tap))
+            estimate = selection.period * 1.2 / (vin * (SCALE if tap else 1.0))
             return measure_period(corner, selection.code, vin, select="in", periods=POINT_PERIODS, estimate=estimate, tap=tap)
 
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -46,7 +48,7 @@ def main() -> int:
         frequencies = [1.0 / periods[(float(vin), 1)] for vin in INPUTS]
         reference = [1.0 / periods[(vin, 0)] for vin in REFERENCE_INPUTS]
         fit = linearity(INPUTS, frequencies)
-        ratio = gain_ratio(INPUTS, frequencies, REFERENCE_INPUTS, reference)
+        ratio = gain_ratio(INPUTS, frequencies, REFERENCE_INPUTS, reference, SCALE)
     except (SimulationError, BunvicError) as problem:
         print(f"range: {problem}", file=sys.stderr)
         return 1

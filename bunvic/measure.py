@@ -168,16 +168,18 @@ def error_pct(value: float, reference: float) -> float:
     return 100.0 * (value - reference) / reference
 
 
-def gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies) -> float:
-    """Regression gain of one range over that of a reference range, from the reference's end points.
+def gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies, scale: float) -> float:
+    """Regression gain of one range over that of a reference range, from a few reference points.
 
-    reference_inputs are the two inputs of the reference range that put the same
-    voltage on the converter as the lowest and the highest of inputs. The
-    reference range's regression gain over inputs scaled to the same converter
-    voltages is then this range's regression gain times the ratio of the two end
-    point slopes, because the converter's bow follows its own voltage and is the
-    same in both ranges. The ratio of the regression gains is therefore the ratio
-    of the end point slopes.
+    The reference range converts scale times each of inputs to the same voltage
+    on the converter, and each of reference_inputs must be scale times one of
+    inputs. The ratio of the two ranges' frequencies at those matched points is
+    fitted by a polynomial in the input (a line through two points, a parabola
+    through three or more). That ratio times this range's frequencies then gives
+    the reference range at scale times every input, and the result is the ratio
+    of the two least-squares gains. The converter's own bow follows its voltage,
+    so it drops out of the ratio, and only what follows the input (the divider,
+    the source and the multiplexer's on-resistance) has to be fitted.
     """
     inputs = np.asarray(inputs, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
@@ -185,20 +187,32 @@ def gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies) -> 
     reference_frequencies = np.asarray(reference_frequencies, dtype=float)
 
     # Check the points
-    if inputs.ndim != 1 or inputs.shape != frequencies.shape or inputs.size < 2:
-        raise MeasurementError(f"inputs and frequencies must be 1-D of one length of 2 or more, got {inputs.shape} and {frequencies.shape}")
-    if reference_inputs.shape != (2,) or reference_frequencies.shape != (2,):
-        raise MeasurementError(f"the reference range needs exactly two points, got {reference_inputs.shape} and {reference_frequencies.shape}")
+    if inputs.ndim != 1 or inputs.shape != frequencies.shape or inputs.size < 3:
+        raise MeasurementError(f"inputs and frequencies must be 1-D of one length of 3 or more, got {inputs.shape} and {frequencies.shape}")
+    if reference_inputs.ndim != 1 or reference_inputs.shape != reference_frequencies.shape or reference_inputs.size < 2:
+        raise MeasurementError(f"the reference range needs two or more points, got {reference_inputs.shape} and {reference_frequencies.shape}")
     values = (inputs, frequencies, reference_inputs, reference_frequencies)
-    if not all(np.all(np.isfinite(value)) for value in values):
-        raise MeasurementError("a point holds a non-finite value")
-    if np.unique(inputs).size != inputs.size or reference_inputs[0] == reference_inputs[1]:
+    if not all(np.all(np.isfinite(value)) for value in values) or not np.isfinite(scale) or scale <= 0:
+        raise MeasurementError("a point or the scale holds a non-finite or non-positive value")
+    if np.unique(inputs).size != inputs.size or np.unique(reference_inputs).size != reference_inputs.size:
         raise MeasurementError("inputs repeat a value")
 
-    # Take the end point slopes
-    low, high = int(np.argmin(inputs)), int(np.argmax(inputs))
-    slope = (frequencies[high] - frequencies[low]) / (inputs[high] - inputs[low])
-    reference_slope = (reference_frequencies[1] - reference_frequencies[0]) / (reference_inputs[1] - reference_inputs[0])
-    if slope == 0 or reference_slope == 0:
-        raise MeasurementError("an end point slope is zero")
+    # Match each reference point to an input
+    matched = []
+    for reference_input in reference_inputs:
+        nearest = int(np.argmin(np.abs(scale * inputs - reference_input)))
+        if not np.isclose(scale * inputs[nearest], reference_input, rtol=1e-6, atol=1e-9):
+            raise MeasurementError(f"reference input {reference_input} is not {scale} times any input")
+        matched.append(nearest)
+    if np.any(frequencies[matched] == 0):
+        raise MeasurementError("a matched frequency is zero")
+
+    # Fit the ratio of the ranges and rebuild the reference range
+    ratios = reference_frequencies / frequencies[matched]
+    fit = np.polyfit(inputs[matched], ratios, min(reference_inputs.size - 1, 2))
+    reference = frequencies * np.polyval(fit, inputs)
+
+    # Compare the least-squares gains
+    slope = linearity(inputs, frequencies).slope
+    reference_slope = linearity(scale * inputs, reference).slope
     return float(slope / reference_slope)

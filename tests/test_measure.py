@@ -197,56 +197,76 @@ def bowed(volts):
     return 60e3 + 2.4e6 * volts * (1 - 0.02 * volts / 0.4)
 
 
+def multiplexer(volts):
+    """A loss that follows the node under test, largest near 1 V as in the transmission gates."""
+    return 1 - 0.0015 - 0.003 * np.exp(-(((volts - 1.0) / 0.25) ** 2))
+
+
 RANGE_INPUTS = np.linspace(0.05, 0.8, 9)
+REFERENCE_INPUTS = np.array([0.1, 0.85, 1.6])
+
+
+def ranges(range_scale=1.0):
+    """Nine points of the range and the reference range's nine at twice the input."""
+    frequencies = bowed(0.5 * range_scale * RANGE_INPUTS * multiplexer(RANGE_INPUTS))
+    reference = bowed(0.25 * 2 * RANGE_INPUTS * multiplexer(2 * RANGE_INPUTS))
+    return frequencies, reference
 
 
 def test_gain_ratio_of_divider_ratios():
     frequencies = bowed(0.5 * RANGE_INPUTS)
-    reference = bowed(0.25 * np.array([0.1, 1.6]))
-    assert gain_ratio(RANGE_INPUTS, frequencies, [0.1, 1.6], reference) == pytest.approx(2.0, rel=1e-12)
+    reference = bowed(0.25 * REFERENCE_INPUTS)
+    assert gain_ratio(RANGE_INPUTS, frequencies, REFERENCE_INPUTS, reference, 2.0) == pytest.approx(2.0, rel=1e-12)
 
 
 def test_gain_ratio_matches_nine_point_regressions():
-    frequencies = bowed(0.5 * 1.003 * RANGE_INPUTS)
-    reference_inputs = 2 * RANGE_INPUTS
-    reference = bowed(0.25 * reference_inputs)
-    expected = linearity(RANGE_INPUTS, frequencies).slope / linearity(reference_inputs, reference).slope
-    ratio = gain_ratio(RANGE_INPUTS, frequencies, [0.1, 1.6], reference[[0, -1]])
-    assert expected == pytest.approx(2.006, rel=1e-4)
-    assert ratio == pytest.approx(expected, rel=1e-4)
+    frequencies, reference = ranges(1.003)
+    expected = linearity(RANGE_INPUTS, frequencies).slope / linearity(2 * RANGE_INPUTS, reference).slope
+    ratio = gain_ratio(RANGE_INPUTS, frequencies, REFERENCE_INPUTS, reference[[0, 4, 8]], 2.0)
+    assert expected == pytest.approx(2.0046, rel=1e-4)
+    assert ratio == pytest.approx(expected, rel=5e-4)
+
+
+def test_gain_ratio_two_points_miss_the_multiplexer():
+    frequencies, reference = ranges()
+    expected = linearity(RANGE_INPUTS, frequencies).slope / linearity(2 * RANGE_INPUTS, reference).slope
+    ratio = gain_ratio(RANGE_INPUTS, frequencies, REFERENCE_INPUTS[[0, 2]], reference[[0, 8]], 2.0)
+    assert abs(ratio / expected - 1) > 8e-4
 
 
 @pytest.mark.parametrize("scale, expected", [(1.01, 2.02), (0.99, 1.98)])
 def test_gain_ratio_unequal_both_ways(scale, expected):
     frequencies = bowed(0.5 * scale * RANGE_INPUTS)
-    reference = bowed(0.25 * np.array([0.1, 1.6]))
-    assert gain_ratio(RANGE_INPUTS, frequencies, [0.1, 1.6], reference) == pytest.approx(expected, rel=1e-3)
+    reference = bowed(0.25 * REFERENCE_INPUTS)
+    assert gain_ratio(RANGE_INPUTS, frequencies, REFERENCE_INPUTS, reference, 2.0) == pytest.approx(expected, rel=1e-3)
 
 
 def test_gain_ratio_swapped_ranges_halve():
     frequencies = bowed(0.5 * RANGE_INPUTS)
-    reference = bowed(0.25 * np.array([0.1, 1.6]))
-    swapped = gain_ratio([0.1, 1.6], reference, RANGE_INPUTS[[0, -1]], frequencies[[0, -1]])
+    reference = bowed(0.25 * 2 * RANGE_INPUTS)
+    swapped = gain_ratio(2 * RANGE_INPUTS, reference, RANGE_INPUTS[[0, 4, 8]], frequencies[[0, 4, 8]], 0.5)
     assert swapped == pytest.approx(0.5, rel=1e-12)
 
 
 def test_gain_ratio_order_of_points():
-    frequencies = bowed(0.5 * RANGE_INPUTS)
-    reference = bowed(0.25 * np.array([0.1, 1.6]))
-    assert gain_ratio(RANGE_INPUTS[::-1], frequencies[::-1], [1.6, 0.1], reference[::-1]) == pytest.approx(2.0, rel=1e-12)
+    frequencies, reference = ranges()
+    forward = gain_ratio(RANGE_INPUTS, frequencies, REFERENCE_INPUTS, reference[[0, 4, 8]], 2.0)
+    backward = gain_ratio(RANGE_INPUTS[::-1], frequencies[::-1], REFERENCE_INPUTS[::-1], reference[[8, 4, 0]], 2.0)
+    assert backward == pytest.approx(forward, rel=1e-12)
 
 
 @pytest.mark.parametrize(
-    "inputs, frequencies, reference_inputs, reference_frequencies",
+    "inputs, frequencies, reference_inputs, reference_frequencies, scale",
     [
-        ([0.05, 0.8], [60e3, 960e3], [0.1], [60e3]),
-        ([0.05, 0.8], [60e3, 960e3], [0.1, 0.1], [60e3, 960e3]),
-        ([0.05, 0.8], [60e3, np.nan], [0.1, 1.6], [60e3, 960e3]),
-        ([0.05, 0.8], [60e3, 960e3, 1e6], [0.1, 1.6], [60e3, 960e3]),
-        ([0.05, 0.8], [60e3, 960e3], [0.1, 1.6], [60e3, 60e3]),
-        ([0.05], [60e3], [0.1, 1.6], [60e3, 960e3]),
+        ([0.05, 0.4, 0.8], [60e3, 480e3, 960e3], [0.1], [60e3], 2.0),
+        ([0.05, 0.4, 0.8], [60e3, 480e3, 960e3], [0.1, 0.1], [60e3, 960e3], 2.0),
+        ([0.05, 0.4, 0.8], [60e3, np.nan, 960e3], [0.1, 1.6], [60e3, 960e3], 2.0),
+        ([0.05, 0.4, 0.8], [60e3, 480e3], [0.1, 1.6], [60e3, 960e3], 2.0),
+        ([0.05, 0.4, 0.8], [60e3, 480e3, 960e3], [0.1, 1.5], [60e3, 960e3], 2.0),
+        ([0.05, 0.4, 0.8], [60e3, 480e3, 960e3], [0.1, 1.6], [60e3, 960e3], 0.0),
+        ([0.05, 0.8], [60e3, 960e3], [0.1, 1.6], [60e3, 960e3], 2.0),
     ],
 )
-def test_gain_ratio_refuses(inputs, frequencies, reference_inputs, reference_frequencies):
+def test_gain_ratio_refuses(inputs, frequencies, reference_inputs, reference_frequencies, scale):
     with pytest.raises(MeasurementError):
-        gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies)
+        gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies, scale)
