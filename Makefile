@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIG := signoff/bunvic.toml
 PYTHON ?= python3
 
-.PHONY: all setup test sim cal core crossings mismatch-check check signoff clean
+.PHONY: all setup test sim cal core crossings mismatch-check check signoff datasheet clean
 
 all: logic test
 
@@ -61,6 +61,12 @@ mismatch-check:
 # Every check of the specification
 signoff: logic core
 	signoff run $(CONFIG)
+
+# Datasheet from the last sign-off's figures, with its own runs at one corner
+VALUES ?= build/signoff/bunvic/spec/values.csv
+
+datasheet: core
+	$(PYTHON) doc/make_datasheet.py $(VALUES) --corner $(CORNER)
 
 clean: logic-clean
 	rm -rf build

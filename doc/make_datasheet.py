@@ -1,0 +1,540 @@
+"""Datasheet writer."""
+
+import argparse
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+CONFIG = ROOT / "signoff" / "bunvic.toml"
+PENDING = ROOT / "signoff" / "pending"
+RUNS_CONFIG = "benches/datasheet.toml"
+RUNS_BENCH = "datasheet"
+RUNS_FOLDER = ROOT / "build" / "datasheet"
+CURVE_FILE = "supply_rejection.txt"
+DATASHEET = DOC / "datasheet.md"
+SUPPLY_PICTURE = "datasheet_supply_rejection.png"
+LAYOUT_PICTURE = "vfc_vic_core.png"
+CORE = "vfc_vic_core"
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# Benches whose figures do not come straight from transistors
+VIEW_BY_BENCH = {
+    "mismatch": "schematic through the transfer model",
+    "model": "model",
+    "logic": "logic in Icarus",
+}
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class DatasheetError(RuntimeError):
+    """A missing or unreadable input, or a run that failed."""
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+
+    @property
+    def corner(self) -> str:
+        return self.where.split()[0]
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    about: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    corners: tuple[str, ...]
+    stretch: bool
+    samples: int
+
+    @property
+    def bench(self) -> str:
+        return self.figure.split(".")[0]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+
+
+def read_values(path: Path) -> list[Value]:
+    """Every figure of a sign-off's values.csv. A missing file or any line that does not parse fails."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist; run the sign-off first")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUE_COLUMNS:
+        raise DatasheetError(f"{path}: the first line must be {','.join(VALUE_COLUMNS)}")
+
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUE_COLUMNS):
+            raise DatasheetError(f"{path} line {number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
+        row, where, text, unit, _netlist = fields
+        if not row or not where:
+            raise DatasheetError(f"{path} line {number}: no row or no corner")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: value '{text}' is not a number") from None
+        if not np.isfinite(value):
+            raise DatasheetError(f"{path} line {number}: value '{text}' is not finite")
+        values.append(Value(row, where, value, unit))
+    return values
+
+
+def read_config(path: Path) -> dict:
+    """A sign-off configuration with its included files, their lists joined."""
+    merged: dict = {}
+    with path.open("rb") as handle:
+        config = tomllib.load(handle)
+    included = config.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in read_config(ROOT / name).items():
+            if isinstance(value, list):
+                merged.setdefault(key, []).extend(value)
+            else:
+                merged.setdefault(key, value)
+    for key, value in config.items():
+        if isinstance(value, list):
+            merged.setdefault(key, []).extend(value)
+        else:
+            merged[key] = value
+    return merged
+
+
+def corners_of(config: dict) -> list[Corner]:
+    result = []
+    for entry in config.get("corner", []):
+        passives = "nominal" if "res" not in entry else f"res {entry['res']}, cap {entry.get('cap', entry['res'])}"
+        result.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), passives))
+    if not result:
+        raise DatasheetError("the configuration holds no corner")
+    return result
+
+
+def rows_of(config: dict, corners: list[Corner]) -> list[Row]:
+    """The specification's rows. A row with samples and no corners of its own runs at the typical corner."""
+    names = tuple(corner.name for corner in corners)
+    typical = tuple(corner.name for corner in corners if corner.process == "tt")[:1]
+    return [
+        Row(
+            name=entry["name"],
+            figure=entry["figure"],
+            about=entry.get("about", entry["name"]),
+            unit=entry.get("unit", ""),
+            minimum=entry.get("min"),
+            maximum=entry.get("max"),
+            corners=tuple(entry.get("corners", typical if "samples" in entry else names)),
+            stretch=bool(entry.get("stretch", False)),
+            samples=int(entry.get("samples", 0)),
+        )
+        for entry in config.get("spec", [])
+    ]
+
+
+def bench_views(config: dict) -> dict[str, str]:
+    """The view that each bench simulates: the core's extraction where the bench holds the drawn core."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    views = {}
+    for bench in config.get("bench", []):
+        name = bench["name"]
+        if name in VIEW_BY_BENCH:
+            views[name] = VIEW_BY_BENCH[name]
+            continue
+        if "deck" in bench:
+            text = (ROOT / bench["deck"]).read_text()
+            holds_core = re.search(rf"^\s*x\S*\s.*\b({CORE}|vfc_top)\s*$", text, re.IGNORECASE | re.MULTILINE) is not None
+        else:
+            holds_core = CORE in bench.get("cell", [])
+        views[name] = "extracted" if holds_core and CORE in drawn else "schematic"
+    return views
+
+
+def pending_keys() -> dict[str, str]:
+    """The open items of signoff/pending, by key."""
+    items = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.strip().partition(" ")
+            items[key] = reason.strip()
+    return items
+
+
+def run_identity(values_path: Path) -> str:
+    """A sentence on the sign-off run that left values_path, from the report beside it."""
+    report_path = values_path.resolve().parent.parent / "report.json"
+    if not report_path.is_file():
+        return f"The figures come from {values_path}. No report.json lies beside it, so the run's verdict and inputs are not known."
+    try:
+        report = json.loads(report_path.read_text())
+        verdict = report["verdict"]
+        inputs = report["inputs"]
+    except (ValueError, KeyError) as problem:
+        raise DatasheetError(f"{report_path} is not a readable report: {problem}") from None
+
+    # Compare the run's inputs with the files here
+    changed = []
+    for name, digest in inputs.items():
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    sentence = f"The figures come from the sign-off run that left {values_path}, whose verdict was {verdict}."
+    if changed:
+        listed = ", ".join(sorted(changed)[:6]) + (" and more" if len(changed) > 6 else "")
+        return sentence + f" {len(changed)} of its {len(inputs)} input files differ from this revision ({listed})."
+    return sentence + f" All {len(inputs)} of its input files match this revision."
+
+
+def make_runs(corner: str) -> tuple[dict[str, float], Path]:
+    """Run the datasheet bench at one corner and read its figures and curve."""
+    print(f"make_datasheet: datasheet runs at {corner}", flush=True)
+    command = ["signoff", "sim", RUNS_CONFIG, RUNS_BENCH, "--corner", corner, "--out", str(RUNS_FOLDER), "-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = RUNS_FOLDER / "spec" / RUNS_BENCH / corner
+    if result.returncode != 0:
+        raise DatasheetError(f"'{' '.join(command)}' failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    log = folder / "command.log"
+    if not log.is_file():
+        raise DatasheetError(f"the datasheet runs left no {log}")
+
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{log}: '{line}' does not parse") from None
+    return figures, folder / CURVE_FILE
+
+
+def read_curve(path: Path) -> np.ndarray:
+    """Frequency, rejection to the current and rejection to the charge current, one row each point."""
+    if not path.is_file():
+        raise DatasheetError(f"no supply rejection curve at {path}")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as problem:
+        raise DatasheetError(f"{path} does not parse: {problem}") from None
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 10:
+        raise DatasheetError(f"{path} holds {data.shape}, expected frequency and two rejections over 10 or more points")
+    return data[:, [0, 1, 3]]
+
+
+def plot_supply_rejection(curve: np.ndarray, corner: str, target: Path) -> None:
+    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=100)
+    axes.semilogx(curve[:, 0], curve[:, 1], label="current through Rs")
+    axes.semilogx(curve[:, 0], curve[:, 2], label="charge current", linestyle="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.set_title(f"Supply rejection, 1.2 V input, {corner}", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+# Model curves
+# Each returns the picture that it wrote, or None while the Verilog-A model does not draw it.
+
+def plot_transfer(folder: Path) -> Path | None:
+    """Frequency against input at the selected code, from the Verilog-A model."""
+    return None
+
+
+def plot_linearity_error(folder: Path) -> Path | None:
+    """Deviation from the regression line against input, from the Verilog-A model."""
+    return None
+
+
+def plot_code_frequency(folder: Path) -> Path | None:
+    """Frequency at 1.2 V against trim code at each corner, from the Verilog-A model."""
+    return None
+
+
+def plot_drift(folder: Path) -> Path | None:
+    """Frequency at 1.2 V against temperature with the trim held, from the Verilog-A model."""
+    return None
+
+
+MODEL_CURVES = (
+    ("Transfer at the selected code", plot_transfer),
+    ("Linearity error", plot_linearity_error),
+    ("Frequency against trim code at each corner", plot_code_frequency),
+    ("Drift with the trim held", plot_drift),
+)
+
+
+def number(value: float) -> str:
+    return f"{value:.4g}"
+
+
+def limit_text(row: Row) -> str:
+    if row.minimum is not None and row.maximum is not None:
+        if row.minimum == row.maximum:
+            return number(row.minimum)
+        return f"{number(row.minimum)} to {number(row.maximum)}"
+    if row.minimum is not None:
+        return f"at least {number(row.minimum)}"
+    if row.maximum is not None:
+        return f"at most {number(row.maximum)}"
+    return ""
+
+
+def cell_text(row: Row, corner: str, values: list[Value]) -> str:
+    if corner not in row.corners:
+        return ""
+    found = [value.value for value in values if value.row == row.name and value.corner == corner]
+    if not found:
+        return "not measured"
+    if row.samples:
+        return f"{number(min(found))} to {number(max(found))}, {len(found)} samples"
+    if len(found) > 3:
+        return f"{number(min(found))} to {number(max(found))}"
+    return ", ".join(number(value) for value in found)
+
+
+def results_table(rows: list[Row], corners: list[Corner], values: list[Value], views: dict[str, str]) -> list[str]:
+    names = [corner.name for corner in corners]
+    lines = [
+        "| Row | Limit | Unit | " + " | ".join(names) + " | Bench | View |",
+        "|---|---|---|" + "---|" * len(names) + "---|---|",
+    ]
+    for row in rows:
+        about = (row.about[0].upper() + row.about[1:] + (" (stretch)" if row.stretch else "")).replace("|", "\\|")
+        cells = [cell_text(row, name, values) for name in names]
+        view = views.get(row.bench, "no bench")
+        lines.append(f"| {about} | {limit_text(row)} | {row.unit} | " + " | ".join(cells) + f" | {row.bench} | {view} |")
+    return lines
+
+
+def calibration_timing(corners: list[Corner], values: list[Value]) -> list[str]:
+    """Estimated time from reset release to DONE at each corner, from the trim bench's frequencies."""
+    lines = [
+        "| Phase | " + " | ".join(corner.name for corner in corners) + " |",
+        "|---|" + "---|" * len(corners),
+    ]
+    phases = {"settle on VREF12": [], "first step at code 16": [], "five more steps": [], "settle and count at VREF03": [],
+              "settle on VIN": [], "total": []}
+    for corner in corners:
+        trimmed = [value.value for value in values if value.row == "f_1v2" and value.corner == corner.name]
+        untrimmed = [value.value for value in values if value.row == "f_untrimmed_error" and value.corner == corner.name]
+        if not trimmed or not untrimmed:
+            for times in phases.values():
+                times.append("not measured")
+            continue
+        trimmed_hz = trimmed[0] * 1e3
+        untrimmed_hz = 720e3 * (1 + untrimmed[0] / 100)
+        times = [5.0, 9 / untrimmed_hz * 1e6, 5 * 9 / min(trimmed_hz, untrimmed_hz) * 1e6, 5.0 + 9 / (trimmed_hz / 4) * 1e6, 5.0]
+        for name, time in zip(phases, times + [sum(times)]):
+            phases[name].append(f"{time:.1f} us")
+    for name, times in phases.items():
+        lines.append(f"| {name} | " + " | ".join(times) + " |")
+    return lines
+
+
+def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], curve_picture: str | None) -> None:
+    config = read_config(CONFIG)
+    corners = corners_of(config)
+    rows = rows_of(config, corners)
+    values = read_values(values_path)
+    views = bench_views(config)
+
+    # Refuse figures of rows that the configuration does not hold
+    known = {row.name for row in rows}
+    unknown = sorted({value.row for value in values} - known)
+    if unknown:
+        raise DatasheetError(f"{values_path} holds rows that {CONFIG.name} does not: {', '.join(unknown)}")
+
+    pending = pending_keys()
+    open_rows = [key.split(":")[-1] for key in pending if key.startswith("bunvic:spec:")]
+    open_parts = [key for key in pending if ":" not in key]
+
+    text = [
+        "# Bunvic voltage-to-frequency converter",
+        "",
+        "Bunvic is a self-calibrating voltage-to-frequency converter for on-die test in SKY130. It turns a node of 0.1 to 1.6 V into a square wave of 600 kHz/V on one pin, or a node of 0.05 to 0.8 V into 1200 kHz/V in its second range, so a tester or an on-chip counter can read an analog voltage by counting edges. After reset it trims its own gain at a 1.2 V bench reference to 720 kHz, stores its zero-scale count at 0.3 V and raises DONE.",
+        "",
+        "A multiplexer selects the node or a reference, a res_high_po divider scales it by 0.25 or 0.5, and a voltage-to-current converter forces the result across Rs, 20 kohm of res_high_po and res_generic_po in series. A trimmed mirror charges and discharges a MIM capacitor between 0.3 and 0.7 V, and two comparators and an RS latch make the output. The calibration logic is SystemVerilog.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Description |",
+        "|---|---|---|",
+        "| VDD, VSS | supply | 1.71 to 1.89 V |",
+        "| VIN | analog in | node under test, loaded by the input resistance below |",
+        "| RANGE | digital in | 0 for 600 kHz/V over 0.1 to 1.6 V, 1 for 1200 kHz/V over 0.05 to 0.8 V, sampled when RST_N is released |",
+        "| VREF12 | analog in | 1.2 V bench reference, calibration input and comparator ladder |",
+        "| VREF03 | analog in | 0.3 V bench reference, zero-scale input |",
+        "| IBIAS | analog in | 10 uA bench current into the converter |",
+        "| CLK | digital in | 40 MHz bench clock |",
+        "| RST_N | digital in | asynchronous reset, active low, calibration starts on release |",
+        "| FOUT | digital out | square wave, drives 200 fF |",
+        "| DONE | digital out | calibration finished, FOUT then converts VIN |",
+        "| ERROR | digital out | kept count outside 438 to 451, no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |",
+        "| TRIM[4:0] | digital out | selected trim code |",
+        "| OFFSET[11:0] | digital out | eight-period count at VREF03 in the sampled range |",
+        "",
+        "## Operating conditions",
+        "",
+        "| Condition | Value |",
+        "|---|---|",
+        "| supply | 1.71 to 1.89 V |",
+        "| junction temperature | -20 to 105 C |",
+        "| input, range 0 | 0.1 to 1.6 V, 600 kHz/V |",
+        "| input, range 1 | 0.05 to 0.8 V, 1200 kHz/V |",
+        "| bench references | 1.2 V and 0.3 V |",
+        "| bench current | 10 uA |",
+        "| bench clock | 40 MHz |",
+        "",
+        "The design is verified at the corners below.",
+        "",
+        "| Corner | Devices | Passives | Supply | Temperature |",
+        "|---|---|---|---|---|",
+        *[f"| {c.name} | {c.process} | {c.passives} | {c.vdd:g} V | {c.temp:g} C |" for c in corners],
+        "",
+        "## Calibration",
+        "",
+        "After reset the logic samples RANGE, selects VREF12 in range 0, sets code 16 and waits 5 us. Each search step applies a code on one FOUT edge and counts CLK over the eight periods that begin at the next edge. Five binary steps are followed by one step at the other code that brackets the target, and the code whose count is nearer 444.4 counts (720 kHz) is kept. The logic then selects VREF03 in the sampled range, waits 5 us, stores the eight-period count as OFFSET, selects VIN, waits 5 us, raises DONE and stops its own clock.",
+        "",
+        "The times below are estimates for range 0 from the trim bench's frequencies at code 16 and at the selected code. Each step takes nine periods, and the five later steps are taken at the slower of the two frequencies. The offset count takes nine periods at a quarter of the trimmed 1.2 V frequency, and half that time in range 1.",
+        "",
+        *calibration_timing(corners, values),
+        "",
+    ]
+
+    # DONE from the model, where it has run
+    done = [value for value in values if value.row == "done_time"]
+    if done:
+        text += [f"On the Verilog-A model with the logic, DONE rises {max(v.value for v in done):.1f} us after reset release at worst (model bench).", ""]
+    else:
+        text += ["DONE on the Verilog-A model with the logic is not in this run's figures.", ""]
+
+    text += [
+        "## Results",
+        "",
+        run_identity(values_path),
+        "Each row is given at every corner at which it is specified. The view says whether the figure comes from the extracted core with the other blocks as schematics, from schematics alone, or through a model. A row with several values at a corner lists them, or gives their range.",
+        "",
+        *results_table(rows, corners, values, views),
+        "",
+    ]
+    if open_rows or open_parts:
+        text += [
+            "The rows and parts below are not met or not built yet, and are listed with their reasons in signoff/pending.",
+            "",
+            *[f"- row {name}" for name in open_rows],
+            *[f"- {name}" for name in open_parts],
+            "",
+        ]
+
+    # Input resistance
+    text += ["## Input resistance", ""]
+    text += [
+        f"VIN sees the multiplexer and the divider. At {corner} and 0.85 V the input resistance is {figures['input_resistance_range0_mohm']:.3f} Mohm in range 0 and {figures['input_resistance_range1_mohm']:.3f} Mohm in range 1 (operating point, schematic). The calibration runs on VREF12, so a source resistance on VIN divides with the input resistance and is not calibrated out. Each kohm of source resistance lowers the gain by {-figures['gain_error_range0_pct_per_kohm']:.3f}% in range 0 and {-figures['gain_error_range1_pct_per_kohm']:.3f}% in range 1.",
+        "",
+    ]
+
+    # Supply
+    text += [
+        "## Supply sensitivity and rejection",
+        "",
+        f"The rejection runs from VDD to the current through Rs, written as the voltage that the current puts across 20 kohm, with 1.2 V input and code 16 (the supply bench's circuit at {corner}, core extracted). The frequency change is a static estimate from the charge and discharge currents and the comparator trip points at each supply end, without the loop delay's change.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| rejection at 10 kHz | {figures['psrr_10k_db']:.1f} dB |",
+        f"| rejection at 100 kHz | {figures['psrr_100k_db']:.1f} dB |",
+        f"| rejection at 1 MHz | {figures['psrr_db']:.1f} dB |",
+        f"| rejection to the charge current at 1 MHz | {figures['psrr_charge_db']:.1f} dB |",
+        f"| frequency change from 1.71 to 1.89 V | {figures['f_supply_pct']:+.3f}% |",
+        "",
+    ]
+    if curve_picture:
+        text += [f"![Supply rejection at {corner}]({curve_picture})", ""]
+
+    # Model curves
+    text += ["## Curves from the model", ""]
+    made, missing = [], []
+    for title, draw in MODEL_CURVES:
+        picture = draw(DOC)
+        (made if picture else missing).append((title, picture))
+    for title, picture in made:
+        text += [f"![{title}]({picture.name})", ""]
+    if missing:
+        text += ["These curves of the Verilog-A model are not made yet:", ""]
+        text += [f"- {title.lower()}" for title, _ in missing]
+        text += [""]
+
+    # Layout
+    text += [
+        "## Layout",
+        "",
+        "The core vfc_vic_core (amplifier, follower, Rs and trimmed mirror) is drawn in Magic and simulated from its extraction. The other blocks are schematics with estimated wire loads.",
+        "",
+        f"![Layout of vfc_vic_core]({LAYOUT_PICTURE})",
+        "",
+    ]
+    DATASHEET.write_text("\n".join(text))
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a sign-off's values.csv.")
+    parser.add_argument("values", type=Path, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--corner", default="tt", help="corner of the datasheet's own runs")
+    arguments = parser.parse_args()
+
+    try:
+        # Check the sign-off's figures before any run
+        print(f"make_datasheet: reading {arguments.values}", flush=True)
+        read_values(arguments.values)
+
+        # Run and plot
+        figures, curve_path = make_runs(arguments.corner)
+        needed = ("input_resistance_range0_mohm", "input_resistance_range1_mohm", "gain_error_range0_pct_per_kohm",
+                  "gain_error_range1_pct_per_kohm", "psrr_10k_db", "psrr_100k_db", "psrr_db", "psrr_charge_db", "f_supply_pct")
+        absent = [name for name in needed if name not in figures]
+        if absent:
+            raise DatasheetError(f"the datasheet runs printed no {', '.join(absent)}")
+        print("make_datasheet: plotting the supply rejection", flush=True)
+        plot_supply_rejection(read_curve(curve_path), arguments.corner, DOC / SUPPLY_PICTURE)
+
+        # Write
+        write_datasheet(arguments.values, arguments.corner, figures, SUPPLY_PICTURE)
+    except DatasheetError as problem:
+        print(f"make_datasheet: {problem}", file=sys.stderr)
+        return 1
+    print(f"make_datasheet: wrote {DATASHEET.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
