@@ -15,9 +15,9 @@ POINT_PERIODS = 3
 
 # Take range 0 at the three inputs that put range 1's ends and middle on VA, not at all nine.
 # The converter's bow follows VA and cancels between the ranges, but the multiplexer's loss
-# follows VIN and bows by up to 0.3% near 1 V. Two end points then miss range 0's nine-point
-# gain by up to 0.1% at ss_cold, and three points fitted by a parabola come within 0.023% at
-# every corner (operating points of the front end, schematic).
+# follows VIN and rises from 0.14% at the ends to 0.48% near 1 V at ss_cold. Two end points
+# then miss range 0's nine-point gain by up to 0.1%, and three points fitted by a parabola come
+# within 0.023% at every corner (operating points of the front end, schematic).
 REFERENCE_INPUTS = (0.1, 0.85, 1.6)
 SCALE = 2.0
 

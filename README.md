@@ -1,6 +1,6 @@
 # Bunvic
 
-Bunvic is a self-calibrating voltage-to-frequency converter for on-die test in SKY130. It turns a node of 0.1 to 1.6 V into a square wave of 600 kHz/V on one pin, so a tester or an on-chip counter can read an analog voltage with a clock. After reset the converter trims its own gain at a 1.2 V bench reference to 720 kHz, stores its zero-scale count at 0.3 V, and raises DONE. It runs from 1.71 to 1.89 V over a junction temperature of -20 to 105 C.
+Bunvic is a self-calibrating voltage-to-frequency converter for on-die test in SKY130. It turns a node of 0.1 to 1.6 V into a square wave of 600 kHz/V on one pin, so a tester or an on-chip counter can read an analog voltage with a clock. After reset the converter trims its own gain at a 1.2 V bench reference to 720 kHz, stores its zero-scale count at 0.3 V, and raises DONE. A second range, selected by the RANGE pin, converts 0.05 to 0.8 V at 1200 kHz/V. It runs from 1.71 to 1.89 V over a junction temperature of -20 to 105 C.
 
 ## Design
 
@@ -24,7 +24,7 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 |---|---|---|
 | vfc_bias | circuits/vfc_bias.spice | mirrors of the 10 uA bench current, cascode biases |
 | vfc_mux | circuits/vfc_mux.spice | three low-threshold transmission gates |
-| vfc_divider | circuits/vfc_divider.spice | four res_high_po units, three over one |
+| vfc_divider | circuits/vfc_divider.spice | four res_high_po units, tapped at a quarter or a half by two NMOS switches |
 | vfc_ota | circuits/vfc_ota.spice | PMOS-input folded cascode, Miller second stage |
 | vfc_follower | circuits/vfc_follower.spice | NMOS follower into Rs |
 | vfc_rs | circuits/vfc_rs.spice | res_high_po and res_generic_po in series |
@@ -42,25 +42,35 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VIN | analog in | node under test, 0.1 to 1.6 V, loaded by 1.23 Mohm |
+| VIN | analog in | node under test, 0.1 to 1.6 V in range 0 or 0.05 to 0.8 V in range 1, loaded by 1.23 Mohm |
+| RANGE | digital in | 0 for a = 0.25 and 600 kHz/V, 1 for a = 0.5 and 1200 kHz/V, sampled when RST_N is released |
 | VREF12 | analog in | 1.2 V bench reference, calibration input and ladder |
 | VREF03 | analog in | 0.3 V bench reference, zero-scale input |
 | IBIAS | analog in | 10 uA bench current into the converter (net NB of vfc_top) |
 | CLK | digital in | 40 MHz bench clock |
 | RST_N | digital in | asynchronous reset, active low, calibration starts on release |
-| FOUT | digital out | square wave, 600 kHz/V after DONE |
+| FOUT | digital out | square wave, 600 kHz/V (range 0) or 1200 kHz/V (range 1) after DONE |
 | DONE | digital out | calibration finished, the multiplexer then selects VIN |
 | ERROR | digital out | kept count outside 438 to 451 (abs(9·count − 4000) over 59), no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |
 | TRIM[4:0] | digital out | selected code |
-| OFFSET[11:0] | digital out | eight-period count at 0.3 V |
+| OFFSET[11:0] | digital out | eight-period count at 0.3 V in the sampled range |
 
 ## Calibration
 
 After reset the logic selects VREF12, sets code 16 and waits 5 us. Each step applies a code on a FOUT edge and counts CLK over the eight periods that begin at the following edge, because the code reaches the mirror 50 to 75 ns after the edge that applies it. A higher code gives a higher frequency and a lower count. Five binary steps are followed by one step at the other code that brackets the target, and the logic keeps the nearer of the two by abs(9·count − 4000), which puts the target at exactly 720 kHz. It then selects VREF03, waits 5 us and stores the eight-period count as OFFSET. Last it selects VIN, waits 5 us so that the converter settles on the node under test, raises DONE and stops its own clock.
 
+## Second range
+
+With RANGE high at reset release, the converter reads the node at twice the gain, 1200 kHz/V over 0.05 to 0.8 V. The divider then feeds VA from its half tap instead of its quarter tap, through one of two NMOS switches that carry no DC current, so the gain ratio is set by the divider's equal units alone. The logic samples RANGE when RST_N is released and always searches in range 0, because 1.2 V at the half tap would exceed the amplifier's 0.4 V input. It counts OFFSET at VREF03 in the sampled range (360 kHz in range 1) and converts VIN in that range. After a range change VA settles within 0.01% in 3.7 us at every corner, inside the logic's 5 us wait.
+
+| Range | RANGE | Input | Divider | Gain |
+|---|---|---|---|---|
+| 0 | low | 0.1 to 1.6 V | 0.25 | 600 kHz/V |
+| 1 | high | 0.05 to 0.8 V | 0.5 | 1200 kHz/V |
+
 ## Input resistance
 
-VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operating point of vfc_mux and vfc_divider). The calibration runs on VREF12, so the resistance of the node's source divides with the input and is not calibrated out. Each kohm of source resistance lowers the gain by 0.081%.
+VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operating point of vfc_mux and vfc_divider) in either range, because the tap switch leaves the divider's total resistance alone. The calibration runs on VREF12, so the resistance of the node's source divides with the input and is not calibrated out. Each kohm of source resistance lowers the gain by 0.081%.
 
 ## Results
 
@@ -74,6 +84,8 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.78 to 0.72 | -1.07 to 0.54 | -1.05 to 2.71, 4 outside | mismatch, schematic, model |
 | Linearity, nine points at the selected code | at most 1.5% of span | 0.789 | 0.789 | 0.796 | linearity, extracted |
 | Gain at the selected code | | 588.0 kHz/V | 591.4 kHz/V | 593.7 kHz/V | linearity, extracted |
+| Linearity in range 1, nine points from 0.05 to 0.8 V | at most 1.5% of span | 0.811 | 0.846 | 0.802 | range, extracted, separate run |
+| Gain of range 1 over range 0 at the selected code | 1.99 to 2.01 | 1.9995 | 1.9985 | 2.0000 | range, extracted, separate run |
 | Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 70.1 | 82.2 | 54.5 | loop, extracted |
 | Loop crossover, 1.6 V input | | 3.93 MHz | 5.76 MHz | 3.16 MHz | loop, extracted |
 | Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.038 | 0.034 | 0.048 | jitter, extracted |
@@ -89,7 +101,7 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 324.6 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
 
-The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The two range 1 rows come from separate runs of `signoff sim signoff/bunvic.toml range --corner C` on the revision that added the tap switch, not from the clean-clone run (doc/design_notes.md, Second range). The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
 The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 
@@ -118,6 +130,7 @@ make all cal CORNER=tt
 | test | the logic's Icarus benches and the pytest cases |
 | core | the drawn core's layout and its picture, see doc/vfc_vic_core.md |
 | signoff | every check of signoff/bunvic.toml at every corner |
+| datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.71 V, -20 C) and ff_hot (ff devices, resistors and capacitors low, 1.89 V, 105 C).
 

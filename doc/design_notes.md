@@ -545,3 +545,31 @@ Each command bench prints the CPU time of its ngspice runs. The figures below co
 | jitter | 13 | 12 | 10 |
 
 Linearity's 0.1 V point, three periods at 60 kHz on the extracted core, remains the longest single transient.
+
+## Second range
+
+RANGE selects the divider's half tap (a = 0.5, 0.05 to 0.8 V, 1200 kHz/V) through one of two NMOS switches of W/L = 1/0.5 into VA. The amplifier's gate draws no DC current, so the switches carry only leakage and their on-resistance stays out of the ratio. A scratch deck of the multiplexer, the divider and the core's schematic with the ramp held at 0.5 V checked the switches at each corner (operating points, and transients with RANGE and the selects driven through 1 kohm with 1 ns edges). The sizes stay as they were.
+
+| Check | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VA over the divider input, range 0, worst of 0.05 to 1.6 V | 0.25000 | 0.25000 | 0.24999 |
+| VA over the divider input, range 1, worst of 0.05 to 1.6 V | 0.50000 | 0.50000 | 0.49997 |
+| off switch's leakage at 0.1 V, range 0, against 74 to 89 nA of divider current | 0.004 pA | 0.025 pA | 1.35 pA, 0.0015% |
+| off switch's leakage at 0.05 V, range 1, against 37 to 45 nA of divider current | 0.046 pA | 0.025 pA | 3.49 pA, 0.0078% |
+| VA's error 5 us after RANGE changes with the select, VREF12 to VREF03 | +0.0005% | +0.0006% | +0.0002% |
+| VA's error 5 us after RANGE alone changes, 0.8 V input, range 1 to 0 | +0.0001% | +0.0001% | -0.0001% |
+| time for VA to settle within 0.01% after a RANGE change | 3.5 us | 3.7 us | 3.5 us |
+
+The range bench selects the code in range 0 as the linearity bench does, then converts nine inputs from 0.05 to 0.8 V in range 1 and three inputs in range 0 at the same code (whole circuit, extracted core, `signoff sim signoff/bunvic.toml range --corner C -j 2` once at each corner). Range 0's regression gain comes from range 1's nine points and the ratio of the two ranges at 0.1, 0.85 and 1.6 V, which put the same VA on the converter as range 1's ends and middle.
+
+| Corner | Code | Linearity, range 1 | Gain, range 1 | Gain, range 0 | Gain ratio | CPU |
+|---|---|---|---|---|---|---|
+| tt | 14 | 0.811% of span | 1175.9 kHz/V | 588.1 kHz/V | 1.9995 | 1708 s |
+| ss_cold | 30 | 0.846% of span | 1182.1 kHz/V | 591.5 kHz/V | 1.9985 | 1403 s |
+| ff_hot | 1 | 0.802% of span | 1187.5 kHz/V | 593.8 kHz/V | 2.0000 | 1432 s |
+
+Range 0's gain agrees with the linearity bench's nine-point gain of the clean-clone run (588.0, 591.4 and 593.7 kHz/V) within 0.02%. The loop bench (every corner, extracted) and the margin bench (ff_hot, schematic) were rerun with the tap switch in the divider. The loop's phase margins moved by 0.12 degrees at most (worst 54.55 degrees at ff_hot and 0.85 V), and the least saturation margin (70.96 mV) and the off legs' leakage (0.00341%) at ff_hot are unchanged.
+
+## Range gain from two end points
+
+The first range bench took range 0 at 0.1 and 1.6 V only and gave the gain ratio from the two ranges' end point slopes, on the reasoning that the converter's bow follows VA and cancels. The loss in the multiplexer and the bench's 1 kohm source follows VIN instead, and the transmission gates are weakest near 1 V, where the loss reaches 0.33% at tt and 0.48% at ss_cold against 0.14 to 0.25% at the ends (operating points of the front end, schematic). The end points then missed the ratio of the nine-point regression gains by -0.046% at tt and -0.096% at ss_cold, and the tt run read 1.99898 against 1.99952 with three points. The bench now adds range 0 at 0.85 V and fits the ratio of the ranges by a parabola through the three matched points, which comes within 0.023% of the nine-point ratio at every corner on the same operating points.
