@@ -471,6 +471,7 @@ def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], c
         "",
         "| Figure | Value |",
         "|---|---|",
+        f"| rejection at {figures['lowest_hz']:g} Hz | {figures['psrr_lowest_db']:.1f} dB |",
         f"| rejection at 10 kHz | {figures['psrr_10k_db']:.1f} dB |",
         f"| rejection at 100 kHz | {figures['psrr_100k_db']:.1f} dB |",
         f"| rejection at 1 MHz | {figures['psrr_db']:.1f} dB |",
@@ -525,7 +526,10 @@ def main() -> int:
         if absent:
             raise DatasheetError(f"the datasheet runs printed no {', '.join(absent)}")
         print("make_datasheet: plotting the supply rejection", flush=True)
-        plot_supply_rejection(read_curve(curve_path), arguments.corner, DOC / SUPPLY_PICTURE)
+        curve = read_curve(curve_path)
+        figures["psrr_lowest_db"] = float(curve[0, 1])
+        figures["lowest_hz"] = float(curve[0, 0])
+        plot_supply_rejection(curve, arguments.corner, DOC / SUPPLY_PICTURE)
 
         # Write
         write_datasheet(arguments.values, arguments.corner, figures, SUPPLY_PICTURE)

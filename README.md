@@ -138,4 +138,4 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors 
 
 ## What is not built yet
 
-The Verilog-A model, the OpenROAD flow, the planted model fault, the second range's analog bench and the datasheet are not built yet. The logic's self-checking bench runs on a converter table written from the transfer equations with nominal numbers until the model can write it at each corner. The make targets model, datasheet and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.
+The Verilog-A model, the OpenROAD flow, the planted model fault and the datasheet's curves from the model are not built yet. `make datasheet` writes doc/datasheet.md and its supply rejection plot, and says which model curves are missing. The logic's self-checking bench runs on a converter table written from the transfer equations with nominal numbers until the model can write it at each corner. The make targets model and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.
