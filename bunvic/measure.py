@@ -166,3 +166,53 @@ def error_pct(value: float, reference: float) -> float:
     if reference == 0 or not np.isfinite(reference) or not np.isfinite(value):
         raise MeasurementError(f"cannot take an error of {value} against {reference}")
     return 100.0 * (value - reference) / reference
+
+
+def gain_ratio(inputs, frequencies, reference_inputs, reference_frequencies, scale: float) -> float:
+    """Regression gain of one range over that of a reference range, from a few reference points.
+
+    The reference range converts scale times each of inputs to the same voltage
+    on the converter, and each of reference_inputs must be scale times one of
+    inputs. The ratio of the two ranges' frequencies at those matched points is
+    fitted by a polynomial in the input (a line through two points, a parabola
+    through three or more). That ratio times this range's frequencies then gives
+    the reference range at scale times every input, and the result is the ratio
+    of the two least-squares gains. The converter's own bow follows its voltage,
+    so it drops out of the ratio, and only what follows the input (the divider,
+    the source and the multiplexer's on-resistance) has to be fitted.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    reference_inputs = np.asarray(reference_inputs, dtype=float)
+    reference_frequencies = np.asarray(reference_frequencies, dtype=float)
+
+    # Check the points
+    if inputs.ndim != 1 or inputs.shape != frequencies.shape or inputs.size < 3:
+        raise MeasurementError(f"inputs and frequencies must be 1-D of one length of 3 or more, got {inputs.shape} and {frequencies.shape}")
+    if reference_inputs.ndim != 1 or reference_inputs.shape != reference_frequencies.shape or reference_inputs.size < 2:
+        raise MeasurementError(f"the reference range needs two or more points, got {reference_inputs.shape} and {reference_frequencies.shape}")
+    values = (inputs, frequencies, reference_inputs, reference_frequencies)
+    if not all(np.all(np.isfinite(value)) for value in values) or not np.isfinite(scale) or scale <= 0:
+        raise MeasurementError("a point or the scale holds a non-finite or non-positive value")
+    if np.unique(inputs).size != inputs.size or np.unique(reference_inputs).size != reference_inputs.size:
+        raise MeasurementError("inputs repeat a value")
+
+    # Match each reference point to an input
+    matched = []
+    for reference_input in reference_inputs:
+        nearest = int(np.argmin(np.abs(scale * inputs - reference_input)))
+        if not np.isclose(scale * inputs[nearest], reference_input, rtol=1e-6, atol=1e-9):
+            raise MeasurementError(f"reference input {reference_input} is not {scale} times any input")
+        matched.append(nearest)
+    if np.any(frequencies[matched] == 0):
+        raise MeasurementError("a matched frequency is zero")
+
+    # Fit the ratio of the ranges and rebuild the reference range
+    ratios = reference_frequencies / frequencies[matched]
+    fit = np.polyfit(inputs[matched], ratios, min(reference_inputs.size - 1, 2))
+    reference = frequencies * np.polyval(fit, inputs)
+
+    # Compare the least-squares gains
+    slope = linearity(inputs, frequencies).slope
+    reference_slope = linearity(scale * inputs, reference).slope
+    return float(slope / reference_slope)
