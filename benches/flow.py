@@ -1,0 +1,95 @@
+"""Logic flow bench."""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from orfs import (CORNERS, FlowError, ROOT, cpu_seconds, logs_folder, one_number, reports_folder, results_folder,
+                  run_flow, run_openroad)
+
+FLOW_LIMIT_S = 40 * 60
+STA_LIMIT_S = 5 * 60
+SLACK_CORNERS = ("slow", "fast")
+
+
+def report(text: str) -> None:
+    print(f"flow: {text}", flush=True)
+
+
+def route_violations(work: Path) -> tuple[int, int]:
+    """Routing DRC and antenna violations of the final route."""
+    drc_report = reports_folder(work) / "5_route_drc.rpt"
+    route_log = logs_folder(work) / "5_2_route.log"
+    for path in (drc_report, route_log):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+
+    # Count the router's own report, and check it against its log
+    drc = len(re.findall(r"^\s*violation type:", drc_report.read_text(), re.MULTILINE))
+    log_text = route_log.read_text()
+    drc_logged = int(one_number(r"Number of violations = (\d+)", log_text, route_log))
+    if drc != drc_logged:
+        raise FlowError(f"{drc_report} lists {drc} violations where {route_log} gives {drc_logged}")
+
+    # Take the antenna check after the last repair
+    nets = int(one_number(r"\[INFO ANT-0002\] Found (\d+) net violations", log_text, route_log))
+    pins = int(one_number(r"\[INFO ANT-0001\] Found (\d+) pin violations", log_text, route_log))
+    report(f"routing DRC {drc}, antenna {nets} nets and {pins} pins")
+    return drc, nets
+
+
+def corner_slack(work: Path, corner: str) -> tuple[float, float]:
+    """Worst setup and hold slack at one corner, with only that corner's Liberty loaded."""
+    liberty, rules = CORNERS[corner]
+    log = work / f"sta_{corner}.log"
+    report(f"timing the final design at the {corner} corner")
+    text = run_openroad("sta.tcl", log, STA_LIMIT_S, report, flow_lib=liberty, flow_rc_rules=rules,
+                        flow_results=results_folder(work), flow_sdc=ROOT / "flow" / "constraint.sdc",
+                        flow_spef=work / f"6_final_{corner}.spef")
+    unannotated = one_number(r"^Found (\d+) unannotated drivers", text, log)
+    partial = one_number(r"^Found (\d+) partially unannotated drivers", text, log)
+    if partial != 0:
+        raise FlowError(f"{log}: {partial:.0f} drivers are partially annotated")
+    setup = one_number(r"^worst slack max (\S+)", text, log)
+    hold = one_number(r"^worst slack min (\S+)", text, log)
+    if not (math.isfinite(setup) and math.isfinite(hold)):
+        raise FlowError(f"{log}: no constrained path at the {corner} corner")
+    report(f"{corner}: setup {setup:.3f} ns, hold {hold:.3f} ns, {unannotated:.0f} unannotated drivers")
+    return setup, hold
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
+    work = folder / "orfs"
+    started = time.monotonic()
+
+    try:
+        # Run the whole flow afresh
+        report(f"stock flow in {work}")
+        run_flow(work, [], FLOW_LIMIT_S, report)
+        for needed in ("6_final.odb", "6_final.gds"):
+            if not (results_folder(work) / needed).is_file():
+                raise FlowError(f"the flow left no {needed}")
+
+        drc, antennas = route_violations(work)
+        slacks = [corner_slack(work, corner) for corner in SLACK_CORNERS]
+    except (FlowError, OSError) as problem:
+        print(f"flow: {problem}", file=sys.stderr, flush=True)
+        return 1
+
+    print(f"routing_drc = {drc}")
+    print(f"antenna_nets = {antennas}")
+    print(f"violations = {drc + antennas}")
+    print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.4f}")
+    print(f"hold_slack_ns = {min(hold for _, hold in slacks):.4f}")
+    report(f"{time.monotonic() - started:.0f} s in all")
+    return 0
+
+
+if __name__ == "__main__":
+    status = main()
+    report(f"flow and timing runs took {cpu_seconds():.1f} s of CPU")
+    sys.exit(status)
