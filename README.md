@@ -70,6 +70,14 @@ With RANGE high at reset release, the converter reads the node at twice the gain
 | 0 | low | 0.1 to 1.6 V | 0.25 | 600 kHz/V |
 | 1 | high | 0.05 to 0.8 V | 0.5 | 1200 kHz/V |
 
+## Model
+
+model/vfc.va is the converter's transfer in Verilog-A, compiled by OpenVAF. It gives the frequency as a voltage (1 V per MHz) from the selected input, the range tap, the trim code and the temperature. The current into the mirror is i = g·a·v + i_off, each bank multiplies it by its ratio at the code, and the period is the swing over each bank's current on its capacitance plus the loop delay at each threshold, as in bunvic/model.py. Every term carries first and second order temperature coefficients about 27 C.
+
+The model bench (benches/model.py) fits the card at its corner from the blocks alone. It solves static operating points of the amplifier, follower, Rs, mirror and ramp, finds the trip points and the loop delay on a ramp at the 720 kHz slope, and repeats both at -20, 27 and 105 C. An XSPICE d_osc turns the model's voltage into FOUT edges, and d_cosim runs the Verilated vfc_cal on them from reset release to DONE. The bench fails unless DONE rises with ERROR low, TRIM equal to the code that the model's own search predicts and OFFSET within one count of the model's count at 0.3 V. It then simulates the whole circuit with the extracted core at the nine linearity inputs at that code, two periods each, and prints the largest difference as agreement_pct.
+
+`make model CORNER=...` runs the bench and keeps the fitted card in model/fitted, which the logic bench reads to write its converter table at every corner. Those cards are generated files. `make sweep-long CORNER=...` records 65-point sweeps of both ranges and a 65-point temperature sweep at 1.2 V on the model in doc/sweeps, misses included. At tt the model reads 1.07% of span over 65 points in both ranges, against 0.79% for the transistors at nine points, because the model's fixed loop delay bows the transfer more than the transistors do (doc/design_notes.md).
+
 ## Input resistance
 
 VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operating point of vfc_mux and vfc_divider) in either range, because the tap switch leaves the divider's total resistance alone. The calibration runs on VREF12, so the resistance of the node's source divides with the input and is not calibrated out. Each kohm of source resistance lowers the gain by 0.081%.
@@ -102,8 +110,13 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Period change when the time step is halved | at most 0.02% | 0.0010 | | | convergence, extracted |
 | Supply power at 1.6 V input, code 16 | at most 350 uW | 324.6 | | | power, extracted |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
+| DONE after reset release, calibration on the model | at most 200 us | 133.9 | 135.9 | 127.0 | model, model with the logic, separate run |
+| Model against transistors, nine inputs at the selected code | at most 1% | 0.441 | 0.488 | 0.549 | model, model and extracted, separate run |
+| Failed checks of the logic's self-checking bench | 0 | 0 | | | logic, model, separate run |
+| Routing, DRC and antenna violations after the stock flow | 0 | 0 | | | flow, separate run |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 11.14, 0.167 | | | flow, separate run |
 
-The two range 1 rows come from separate runs of `signoff sim signoff/bunvic.toml range --corner C` on the revision that added the tap switch, not from the clean-clone run (doc/design_notes.md, Second range). The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The logic's self-checking bench is newer than that run. A `signoff sim signoff/bunvic.toml logic` run of this revision gave 0 errors in 1101 checks, on a converter table written from the transfer equations with nominal numbers (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The two range 1 rows come from separate runs of `signoff sim signoff/bunvic.toml range --corner C` on the revision that added the tap switch, not from the clean-clone run (doc/design_notes.md, Second range). The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The model, logic and flow rows are newer than that run and come from separate `signoff sim signoff/bunvic.toml BENCH --corner C` runs of their benches. The logic bench then read a converter table written from the transfer equations with nominal numbers; it now reads the fitted model's cards in model/fitted (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
 The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 
@@ -111,7 +124,7 @@ The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_
 
 ## Using it
 
-You need the tools of this machine kind: ngspice 45, Icarus Verilog, Verilator, the sky130A kit in $PDK_ROOT and the project's sign-off tool `signoff`. The project cannot be signed off without `signoff`, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the tools of this machine kind: ngspice 45, Icarus Verilog, Verilator, OpenVAF, OpenROAD-flow-scripts in $FLOW_HOME, the sky130A kit in $PDK_ROOT and the project's sign-off tool `signoff`. The project cannot be signed off without `signoff`, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Set up and run the main job and the tests with two commands:
 
@@ -132,10 +145,12 @@ make all cal CORNER=tt
 | test | the logic's Icarus benches and the pytest cases |
 | core | the drawn core's layout and its picture, see doc/vfc_vic_core.md |
 | signoff | every check of signoff/bunvic.toml at every corner |
+| model | the model bench at CORNER, keeping the fitted card in model/fitted |
+| sweep-long | 65-point linearity and temperature sweeps on the model at CORNER, recorded in doc/sweeps |
 | datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.71 V, -20 C) and ff_hot (ff devices, resistors and capacitors low, 1.89 V, 105 C).
 
 ## What is not built yet
 
-The Verilog-A model, the OpenROAD flow, the planted model fault and the datasheet's curves from the model are not built yet. `make datasheet` writes doc/datasheet.md and its supply rejection plot, and says which model curves are missing. The logic's self-checking bench runs on a converter table written from the transfer equations with nominal numbers until the model can write it at each corner. The make targets model and sweep-long do not exist yet. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.
+`make datasheet` writes doc/datasheet.md and its supply rejection plot, and says which of the model's curves are still missing. The power bench gives the analog share only, because the logic's share from OpenSTA is not yet added to it. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.

@@ -577,3 +577,21 @@ Range 0's gain agrees with the linearity bench's nine-point gain of the clean-cl
 ## Range gain from two end points
 
 The first range bench took range 0 at 0.1 and 1.6 V only and gave the gain ratio from the two ranges' end point slopes, on the reasoning that the converter's bow follows VA and cancels. The loss in the multiplexer and the bench's 1 kohm source follows VIN instead, and the transmission gates are weakest near 1 V, where the loss reaches 0.33% at tt and 0.48% at ss_cold against 0.14 to 0.25% at the ends (operating points of the front end, schematic). The end points then missed the ratio of the nine-point regression gains by -0.046% at tt and -0.096% at ss_cold, and the tt run read 1.99898 against 1.99952 with three points. The bench now adds range 0 at 0.85 V and fits the ratio of the ranges by a parabola through the three matched points, which comes within 0.023% of the nine-point ratio at every corner on the same operating points.
+
+## Verilog-A model against the transistors
+
+The model's card is fitted at each corner from the blocks alone, at -20, 27 and 105 C. The model bench (`signoff sim signoff/bunvic.toml model --corner C`, one run per corner, extracted core for the transistors) gave the following.
+
+| Corner | Predicted and kept code | OFFSET, logic and model | DONE | Agreement at nine inputs | ngspice CPU |
+|---|---|---|---|---|---|
+| tt | 14, 14 | 1710, 1709 | 133.9 us | 0.441% | 992 s |
+| ss_cold | 30, 30 | 1700, 1700 | 135.9 us | 0.488% | 676 s |
+| ff_hot | 0, 0 | 1720, 1720 | 127.0 us | 0.549% | 887 s |
+
+At ff_hot the model's search keeps code 0 at 714.1 kHz, where the transistors' own search in the trim bench keeps code 1, because the fitted model reads 0.55% high there and the two codes lie close to the target's middle. The logic bench and the model bench both use the model's code, and the agreement is judged at it.
+
+The model reads high in the middle of the span (up to +0.44% at tt) and low at 1.6 V (-0.21% at tt, -0.49% at ss_cold). The loop delay in the fit comes from a ramp at the 720 kHz slope and is held fixed, while the transistors' delay shortens on the faster ramps at high input, so the model bows the transfer more. On the model, 65 points give 1.07% of span at tt (`make sweep-long CORNER=tt`), against 0.79% for the transistors at nine points. The agreement row holds at every corner, so the delay is left as one term.
+
+## Planted model fault
+
+tests/faults/fault-circuit-model.patch draws the four res_generic_po units of Rs at 166 um instead of 20.75 um, in the schematic and the layout. With it the model swept at tt (`make sweep-long` on a patched copy) drifts -1.86% at 105 C against -0.98% without it, and the search runs to code 31. A first try at 83 um gave -1.52% on the model, too close to the 1.5% limit to be caught at every run, so the longer slip was kept.
