@@ -87,11 +87,17 @@ def main() -> int:
     parser.add_argument("--table", type=Path, help="only write the converter table into this folder")
     arguments = parser.parse_args()
     if arguments.table is not None:
-        arguments.table.mkdir(parents=True, exist_ok=True)
-        print(converter_table(arguments.table))
+        # Resolve the folder, because ngspice runs inside it
+        folder = arguments.table.resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            print(converter_table(folder))
+        except SimulationError as problem:
+            print(f"logic: {problem}", file=sys.stderr)
+            return 1
         return 0
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     logic = ROOT / "logic"
 
