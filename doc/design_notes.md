@@ -594,4 +594,4 @@ The model reads high in the middle of the span (up to +0.44% at tt) and low at 1
 
 ## Planted model fault
 
-tests/faults/fault-circuit-model.patch draws the four res_generic_po units of Rs at 166 um instead of 20.75 um, in the schematic and the layout. With it the model swept at tt (`make sweep-long` on a patched copy) drifts -1.86% at 105 C against -0.98% without it, and the search runs to code 31. A first try at 83 um gave -1.52% on the model, too close to the 1.5% limit to be caught at every run, so the longer slip was kept.
+tests/faults/fault-circuit-model.patch draws the four res_generic_po units of Rs at 166 um instead of 20.75 um, in the schematic and the layout. With it the model swept at tt (`make sweep-long` on a patched copy) drifts -1.86% at 105 C against -0.98% without it, and the search runs to code 31. A first try at 83 um gave -1.52% on the model, too close to the 1.5% limit to be caught at every run, so the longer slip was kept. On a patched copy with its core redrawn, the drift bench (`signoff sim signoff/bunvic.toml drift --corner tt`, extracted core) read -1.97% at 105 C and +0.89% at -20 C at code 31, and the drift row missed.
