@@ -114,7 +114,7 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 | Model against transistors, nine inputs at the selected code | at most 1% | 0.441 | 0.488 | 0.549 | model, model and extracted, separate run |
 | Failed checks of the logic's self-checking bench | 0 | 0 | | | logic, model, separate run |
 | Routing, DRC and antenna violations after the stock flow | 0 | 0 | | | flow, separate run |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 11.14, 0.167 | | | flow, separate run |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 10.34, 0.174 | | | flow, separate run |
 
 The two range 1 rows come from separate runs of `signoff sim signoff/bunvic.toml range --corner C` on the revision that added the tap switch, not from the clean-clone run (doc/design_notes.md, Second range). The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The model, logic and flow rows are newer than that run and come from separate `signoff sim signoff/bunvic.toml BENCH --corner C` runs of their benches. The logic bench then read a converter table written from the transfer equations with nominal numbers; it now reads the fitted model's cards in model/fitted (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
 
