@@ -78,6 +78,10 @@ The model bench (benches/model.py) fits the card at its corner from the blocks a
 
 `make model CORNER=...` runs the bench and keeps the fitted card in model/fitted, which the logic bench reads to write its converter table at every corner. Those cards are generated files. `make sweep-long CORNER=...` records 65-point sweeps of both ranges and a 65-point temperature sweep at 1.2 V on the model in doc/sweeps, misses included. At tt the model reads 1.07% of span over 65 points in both ranges, against 0.79% for the transistors at nine points, because the model's fixed loop delay bows the transfer more than the transistors do (doc/design_notes.md).
 
+## Logic flow
+
+flow/run.sh runs the stock OpenROAD-flow-scripts on vfc_cal with the sky130hd cells, a 40 MHz clock, the slow and fast Liberty corners and a 5% derate. The flow bench (`signoff sim signoff/bunvic.toml flow`) runs it in its own folder and prints the routing and antenna violations and the worst setup and hold slack, which OpenSTA reads from the final design with one corner loaded at a time.
+
 ## Input resistance
 
 VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operating point of vfc_mux and vfc_divider) in either range, because the tap switch leaves the divider's total resistance alone. The calibration runs on VREF12, so the resistance of the node's source divides with the input and is not calibrated out. Each kohm of source resistance lowers the gain by 0.081%.
