@@ -15,7 +15,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r tests/requirements.txt
 
 # Measurement code and logic tests
-test: logic
+test: logic-cosim logic-test
 	$(PYTHON) -m pytest -p no:cacheprovider tests
 
 # Whole converter at one corner, on the extracted core
@@ -71,7 +71,7 @@ mismatch-check:
 	signoff sim benches/studies.toml mismatch_check --corner tt --samples 3 -j 1
 
 # Every check of the specification
-signoff: logic core
+signoff: logic-cosim logic-test core
 	signoff run $(CONFIG)
 
 # Datasheet from the last sign-off's figures, with its own runs at one corner

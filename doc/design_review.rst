@@ -26,7 +26,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - The logic draws 60 to 75 uA at 40 MHz, and d_cosim draws nothing from VDD.
      - high
      - The logic stops its clock with sky130_fd_sc_hd__dlclkp once DONE is set.
-     - power bench gives the analog share only. The gated logic's share needs the flow and is not built yet.
+     - power bench adds the routed logic's power after DONE, from OpenSTA on the flow's result at the typical Liberty, as an estimate
    * - R4
      - The jitter formula was low by the square root of 3.
      - medium
@@ -36,7 +36,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - A stimulus at the input with the loop broken at the amplifier input reads a wrong gain.
      - medium
      - The loop bench breaks the loop at the amplifier's feedback input and uses Tian's method, with the DC path closed, and prints the crossover.
-     - loop bench at 0.1, 0.85 and 1.6 V. The planted fault on the Miller capacitor is not built yet.
+     - loop bench at 0.1, 0.85 and 1.6 V, and the planted fault on the Miller capacitor, which the phase margin row catches
    * - R6
      - Linearity judged at code 16 is not the calibrated part's.
      - medium
@@ -51,7 +51,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - A slow or stuck oscillator gives no DONE, or a wrapped offset.
      - medium
      - A 190 us watchdog, a 1024-cycle edge timeout and saturating counters raise ERROR and DONE. Reaching code 0 or 31 is not an error.
-     - logic bench: logic/tb_vfc_cal.sv stops the output in each phase and runs slow, saturating and watchdog cases at every corner of the converter table. The table comes from nominal equations until the model writes it.
+     - logic bench: logic/tb_vfc_cal.sv stops the output in each phase and runs slow, saturating and watchdog cases at every corner of the converter table, which the compiled Verilog-A model writes from each corner's fitted card
    * - R9
      - CI too long on two cores.
      - medium
@@ -66,12 +66,12 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - Linearity, phase margin and drift could be signed off on the schematic while the specification binds them to the extracted core.
      - high
      - The drawn core gets its own configuration of kind analog, and the loop, linearity and drift benches must then run on its extracted netlist.
-     - not built yet, listed in signoff/pending
+     - signoff/vfc_vic_core.toml signs off the drawn core, and the whole-circuit benches of signoff/bunvic.toml simulate its extraction
    * - C2
      - The DONE time row passes when calibration has failed, because DONE also rises with ERROR.
      - medium
      - The model bench must fail unless DONE rises with ERROR low, OFFSET stored and TRIM equal to the code expected from the fitted model.
-     - not built yet, listed in signoff/pending
+     - model bench at every corner
    * - C3
      - DONE rose as soon as VIN was selected, before the converter settled on it.
      - medium
@@ -184,7 +184,7 @@ Review of the revised plan
      - No cascode bias holds the mirror input at ff, 105 C and 1.25 uA.
      - high
      - XGD, an NMOS in common gate with its gate on the amplifier's output, passes a tenth of the input current from the gate into the input node. The input node sits one Vgs of XGD below the amplifier's output, and the gate settles as in a diode-connected mirror.
-     - margin bench at 0.1 V input, startup bench from zero input current, step bench; the zero-current start at ss_cold still misses 20 us and is pending
+     - margin bench at 0.1 V input, startup bench from zero input current, step bench
    * - P2
      - A 1 mV comparator is 12 ns slower.
      - high

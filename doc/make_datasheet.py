@@ -18,6 +18,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from vamodel import compile_model, evaluate, read_fitted  # noqa: E402
+from whole import SimulationError  # noqa: E402
+from bunvic.errors import BunvicError  # noqa: E402
+from bunvic.measure import linearity  # noqa: E402
+from bunvic.search import search  # noqa: E402
+
 DOC = ROOT / "doc"
 CONFIG = ROOT / "signoff" / "bunvic.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -28,6 +36,12 @@ CURVE_FILE = "supply_rejection.txt"
 DATASHEET = DOC / "datasheet.md"
 SUPPLY_PICTURE = "datasheet_supply_rejection.png"
 LAYOUT_PICTURE = "vfc_vic_core.png"
+FITTED = ROOT / "model" / "fitted"
+MODEL_FOLDER = RUNS_FOLDER / "model"
+CURVE_POINTS = 31
+RANGE_INPUTS = {0: (0.1, 1.6), 1: (0.05, 0.8)}
+DRIFT_TEMPS = np.linspace(-20.0, 105.0, 26)
+TRIM_TEMP = 27.0
 CORE = "vfc_vic_core"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -36,6 +50,7 @@ VIEW_BY_BENCH = {
     "mismatch": "schematic through the transfer model",
     "model": "model",
     "logic": "logic in Icarus",
+    "power": "extracted, with the logic's OpenSTA estimate",
 }
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -263,26 +278,118 @@ def plot_supply_rejection(curve: np.ndarray, corner: str, target: Path) -> None:
 
 
 # Model curves
-# Each returns the picture that it wrote, or None while the Verilog-A model does not draw it.
 
-def plot_transfer(folder: Path) -> Path | None:
-    """Frequency against input at the selected code, from the Verilog-A model."""
-    return None
+@dataclass(frozen=True)
+class ModelCurves:
+    """The fitted Verilog-A model's curves at one corner."""
+
+    corner: str
+    card: str
+    code: int
+    trim_code: int
+    inputs: dict[int, np.ndarray]
+    transfer: dict[int, np.ndarray]
+    deviation: dict[int, np.ndarray]
+    err_max_pct: dict[int, float]
+    gain_khz_per_v: dict[int, float]
+    code_hz: np.ndarray
+    drift_pct: np.ndarray
 
 
-def plot_linearity_error(folder: Path) -> Path | None:
-    """Deviation from the regression line against input, from the Verilog-A model."""
-    return None
+def model_curves(corners: list[Corner]) -> list[ModelCurves]:
+    """Evaluate the compiled model with each corner's fitted card from model/fitted."""
+    try:
+        print("make_datasheet: compiling the Verilog-A model", flush=True)
+        osdi = compile_model(MODEL_FOLDER)
+        result = []
+        for corner in corners:
+            card = FITTED / f"{corner.name}.model"
+            if not card.is_file():
+                raise DatasheetError(f"{card} is missing; run make model CORNER={corner.name}")
+            name, vdd, temp, fit = read_fitted(card)
+            if name != corner.name:
+                raise DatasheetError(f"{card} belongs to corner {name}")
+            print(f"make_datasheet: model curves at {name}", flush=True)
+
+            # Select the code at the corner, and the code trimmed at 27 C
+            codes = range(32)
+            code_hz = evaluate(osdi, fit, [("12", 0, code, 0.0) for code in codes], temp, vdd, MODEL_FOLDER, f"{name}_codes")
+            trim_hz = evaluate(osdi, fit, [("12", 0, code, 0.0, TRIM_TEMP) for code in codes], temp, vdd, MODEL_FOLDER,
+                               f"{name}_codes_trim")
+            code = search(lambda value: 1.0 / code_hz[value]).code
+            trim_code = search(lambda value: 1.0 / trim_hz[value]).code
+
+            # Sweep both ranges at the selected code
+            inputs, transfer, deviation, err_max, gain = {}, {}, {}, {}, {}
+            for tap, (low, high) in RANGE_INPUTS.items():
+                inputs[tap] = np.linspace(low, high, CURVE_POINTS)
+                transfer[tap] = np.array(evaluate(osdi, fit, [("in", tap, code, float(v)) for v in inputs[tap]], temp, vdd,
+                                                  MODEL_FOLDER, f"{name}_range{tap}"))
+                line = linearity(inputs[tap], transfer[tap])
+                deviation[tap], err_max[tap], gain[tap] = line.deviation_pct, line.err_max_pct, line.slope * 1e-3
+
+            # Sweep temperature at 1.2 V with the trim held
+            drift_hz = np.array(evaluate(osdi, fit, [("12", 0, trim_code, 0.0, float(t)) for t in DRIFT_TEMPS], temp, vdd,
+                                         MODEL_FOLDER, f"{name}_drift"))
+            drift = 100.0 * (drift_hz / trim_hz[trim_code] - 1.0)
+            result.append(ModelCurves(name, card.relative_to(ROOT).as_posix(), code, trim_code, inputs, transfer, deviation,
+                                      err_max, gain, np.array(code_hz), drift))
+        return result
+    except (SimulationError, BunvicError) as problem:
+        raise DatasheetError(f"the model curves failed: {problem}") from None
 
 
-def plot_code_frequency(folder: Path) -> Path | None:
-    """Frequency at 1.2 V against trim code at each corner, from the Verilog-A model."""
-    return None
+def new_axes(title: str, xlabel: str, ylabel: str):
+    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    return figure, axes
 
 
-def plot_drift(folder: Path) -> Path | None:
-    """Frequency at 1.2 V against temperature with the trim held, from the Verilog-A model."""
-    return None
+def save(figure, axes, target: Path, place: str = "best") -> Path:
+    axes.legend(fontsize=7, loc=place)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    return target
+
+
+def plot_transfer(curves: list[ModelCurves], folder: Path) -> Path:
+    """Frequency against input at the selected code in both ranges."""
+    figure, axes = new_axes("Transfer at the selected code (model)", "input (V)", "frequency (kHz)")
+    for curve in curves:
+        line, = axes.plot(curve.inputs[0], curve.transfer[0] * 1e-3, label=f"{curve.corner}, range 0, code {curve.code}")
+        axes.plot(curve.inputs[1], curve.transfer[1] * 1e-3, linestyle="--", color=line.get_color(),
+                  label=f"{curve.corner}, range 1")
+    return save(figure, axes, folder / "datasheet_transfer.png", "upper left")
+
+
+def plot_linearity_error(curves: list[ModelCurves], folder: Path) -> Path:
+    """Deviation from each range's least-squares line."""
+    figure, axes = new_axes("Linearity error at the selected code (model)", "input (V)", "deviation (% of span)")
+    for curve in curves:
+        line, = axes.plot(curve.inputs[0], curve.deviation[0], label=f"{curve.corner}, range 0")
+        axes.plot(curve.inputs[1], curve.deviation[1], linestyle="--", color=line.get_color(), label=f"{curve.corner}, range 1")
+    return save(figure, axes, folder / "datasheet_linearity.png")
+
+
+def plot_code_frequency(curves: list[ModelCurves], folder: Path) -> Path:
+    """Frequency at 1.2 V against trim code, with the search's target."""
+    figure, axes = new_axes("Frequency at 1.2 V against trim code (model)", "trim code", "frequency (kHz)")
+    for curve in curves:
+        axes.plot(range(32), curve.code_hz * 1e-3, marker=".", label=curve.corner)
+    axes.axhline(720.0, color="black", linewidth=0.6, label="720 kHz target")
+    return save(figure, axes, folder / "datasheet_codes.png")
+
+
+def plot_drift(curves: list[ModelCurves], folder: Path) -> Path:
+    """Frequency at 1.2 V against temperature, trimmed at 27 C and held."""
+    figure, axes = new_axes("Drift at 1.2 V, trim held from 27 C (model)", "temperature (C)", "frequency change (%)")
+    for curve in curves:
+        axes.plot(DRIFT_TEMPS, curve.drift_pct, label=f"{curve.corner}, code {curve.trim_code}")
+    return save(figure, axes, folder / "datasheet_drift.png")
 
 
 MODEL_CURVES = (
@@ -291,6 +398,18 @@ MODEL_CURVES = (
     ("Frequency against trim code at each corner", plot_code_frequency),
     ("Drift with the trim held", plot_drift),
 )
+
+
+def model_table(curves: list[ModelCurves]) -> list[str]:
+    lines = [
+        "| Corner | Card | Selected code | Gain, range 0 | Linearity, range 0 | Gain, range 1 | Linearity, range 1 | Code trimmed at 27 C | Drift, -20 to 105 C |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for curve in curves:
+        lines.append(f"| {curve.corner} | {curve.card} | {curve.code} | {curve.gain_khz_per_v[0]:.1f} kHz/V | "
+                     f"{curve.err_max_pct[0]:.3f}% of span | {curve.gain_khz_per_v[1]:.1f} kHz/V | {curve.err_max_pct[1]:.3f}% of span | "
+                     f"{curve.trim_code} | {curve.drift_pct.min():+.3f}% to {curve.drift_pct.max():+.3f}% |")
+    return lines
 
 
 def number(value: float) -> str:
@@ -361,7 +480,8 @@ def calibration_timing(corners: list[Corner], values: list[Value]) -> list[str]:
     return lines
 
 
-def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], curve_picture: str | None) -> None:
+def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], curve_picture: str | None,
+                    curves: list[ModelCurves]) -> None:
     config = read_config(CONFIG)
     corners = corners_of(config)
     rows = rows_of(config, corners)
@@ -483,17 +603,19 @@ def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], c
         text += [f"![Supply rejection at {corner}]({curve_picture})", ""]
 
     # Model curves
-    text += ["## Curves from the model", ""]
-    made, missing = [], []
+    agreement_values = [value.value for value in values if value.row == "model_agreement"]
+    agreement = f"{max(agreement_values):.2f}%" if agreement_values else "a figure that this run does not hold"
+    text += [
+        "## Curves from the model",
+        "",
+        f"The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that make model fitted at each corner from block runs on transistors. They are the model's, not the transistors'. The model bench holds the model within {agreement} of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select.",
+        "",
+        *model_table(curves),
+        "",
+    ]
     for title, draw in MODEL_CURVES:
-        picture = draw(DOC)
-        (made if picture else missing).append((title, picture))
-    for title, picture in made:
+        picture = draw(curves, DOC)
         text += [f"![{title}]({picture.name})", ""]
-    if missing:
-        text += ["These curves of the Verilog-A model are not made yet:", ""]
-        text += [f"- {title.lower()}" for title, _ in missing]
-        text += [""]
 
     # Layout
     text += [
@@ -531,8 +653,11 @@ def main() -> int:
         figures["lowest_hz"] = float(curve[0, 0])
         plot_supply_rejection(curve, arguments.corner, DOC / SUPPLY_PICTURE)
 
+        # Evaluate the model at every corner
+        curves = model_curves(corners_of(read_config(CONFIG)))
+
         # Write
-        write_datasheet(arguments.values, arguments.corner, figures, SUPPLY_PICTURE)
+        write_datasheet(arguments.values, arguments.corner, figures, SUPPLY_PICTURE, curves)
     except DatasheetError as problem:
         print(f"make_datasheet: {problem}", file=sys.stderr)
         return 1

@@ -18,9 +18,9 @@ LOGIC_VERILATOR_FLAGS = --top-module vfc_cal_cosim $(LOGIC_DEFINES) \
 LOGIC_IVERILOG = iverilog -g2012 $(LOGIC_DEFINES)
 PYTHON ?= python3
 
-.PHONY: logic logic-cosim logic-test logic-reset logic-bench logic-clean
+.PHONY: logic logic-cosim logic-test logic-reset logic-bench logic-flow logic-clean
 
-logic: logic-cosim logic-test
+logic: logic-cosim logic-test logic-flow
 
 logic-cosim: $(LOGIC_BUILD)/vfc_cal_cosim.so $(LOGIC_BUILD)/vfc_cal_step_31_0.so $(LOGIC_BUILD)/vfc_cal_step_1_0.so
 
@@ -60,6 +60,10 @@ logic-bench: $(LOGIC_DIR)/tb_vfc_cal.sv $(LOGIC_DIR)/vfc_cal.sv
 	$(PYTHON) benches/logic.py --table $(LOGIC_BUILD)
 	$(LOGIC_IVERILOG) -s tb_vfc_cal -o $(LOGIC_BUILD)/tb_vfc_cal.vvp $^ $(LOGIC_CELLS)
 	vvp -n $(LOGIC_BUILD)/tb_vfc_cal.vvp +table=$(LOGIC_BUILD)/converter.table
+
+# Run the stock OpenROAD flow on the logic and time it at the slow and fast corners
+logic-flow:
+	$(PYTHON) benches/flow.py
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

@@ -54,5 +54,5 @@ def test_unknown_row_fails(tmp_path, monkeypatch):
     path = write(tmp_path, HEADER + "no_such_row,tt,1.0,%,schematic\n")
     monkeypatch.setattr(make_datasheet, "DATASHEET", tmp_path / "datasheet.md")
     with pytest.raises(DatasheetError):
-        make_datasheet.write_datasheet(path, "tt", {}, None)
+        make_datasheet.write_datasheet(path, "tt", {}, None, [])
     assert not (tmp_path / "datasheet.md").exists()

@@ -1,0 +1,114 @@
+"""Supply power bench."""
+
+import re
+import sys
+import time
+from pathlib import Path
+
+from whole import TIME_STEP, SimulationError, corner_from_environment, include_lines, run_deck, source_lines
+from orfs import CORNERS, FlowError, ROOT, cpu_seconds, one_number, results_folder, run_flow, run_openroad
+
+FULL_SCALE = 1.6
+CODE = 16
+BENCH_CURRENT = 10e-6
+FLOW_LIMIT_S = 40 * 60
+POWER_LIMIT_S = 5 * 60
+
+
+def report(text: str) -> None:
+    print(f"power: {text}", flush=True)
+
+
+def analog_deck(corner) -> str:
+    """The whole converter at full-scale input, averaging VDD current over six periods."""
+    return "\n".join([
+        f"* supply power at {FULL_SCALE} V input, code {CODE}",
+        *include_lines(corner),
+        "",
+        *source_lines(corner, CODE, FULL_SCALE, "in"),
+        "",
+        "* converter and output load",
+        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 range t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
+        "CFOUT fout 0 200f",
+        f".ic v(xdut.vcap)=0.32 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={corner.vdd}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(fout) i(vdd)",
+        f"tran {TIME_STEP:.4g} 10u 0 {TIME_STEP:.4g}",
+        f"let half = {corner.vdd / 2:.6g}",
+        "meas tran start when v(fout)=$&half rise=2",
+        "meas tran stop when v(fout)=$&half rise=8",
+        "meas tran charge integ i(vdd) from=start to=stop",
+        "let current = -1e6*charge/(stop-start)",
+        "let frequency = 6e-3/(stop-start)",
+        'echo "analog_current_ua = $&current"',
+        'echo "analog_frequency_khz = $&frequency"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def printed(name: str, log: Path) -> float:
+    """A value that a deck echoed as 'name = number'."""
+    try:
+        return one_number(rf"^{name} = (\S+)", log.read_text(), log)
+    except FlowError as problem:
+        raise SimulationError(str(problem)) from None
+
+
+def logic_share(work: Path) -> tuple[float, float]:
+    """Routed logic power while calibrating and after DONE, from OpenSTA at the typical Liberty."""
+    report(f"stock flow in {work}")
+    run_flow(work, [], FLOW_LIMIT_S, report)
+    database = results_folder(work) / "6_final.odb"
+    if not database.is_file():
+        raise FlowError("the flow left no 6_final.odb")
+
+    # Time the power at the typical corner, which is the row's
+    liberty, rules = CORNERS["typical"]
+    log = work / "power_typical.log"
+    report("logic power at the typical corner")
+    text = run_openroad("power.tcl", log, POWER_LIMIT_S, report, flow_lib=liberty, flow_rc_rules=rules,
+                        flow_db=database, flow_sdc=ROOT / "flow" / "constraint.sdc",
+                        flow_spef=work / "6_final_typical.spef")
+    if re.search(r"^Found [1-9]\d* partially unannotated drivers", text, re.MULTILINE):
+        raise FlowError(f"{log}: some drivers are partially annotated")
+    return one_number(r"^calibrating_uw = (\S+)", text, log), one_number(r"^stopped_uw = (\S+)", text, log)
+
+
+def main() -> int:
+    started = time.monotonic()
+    try:
+        corner = corner_from_environment()
+
+        # Analog share from a transient
+        report(f"whole converter at {FULL_SCALE} V input, code {CODE}, at {corner.name}")
+        log = run_deck(analog_deck(corner), corner.folder, "analog")
+        current = printed("analog_current_ua", log)
+        frequency = printed("analog_frequency_khz", log)
+        analog_uw = corner.vdd * current
+        bias_uw = 1e6 * corner.vdd * BENCH_CURRENT
+
+        # Logic share from the routed netlist
+        calibrating_uw, stopped_uw = logic_share(corner.folder / "orfs")
+    except (SimulationError, FlowError, OSError) as problem:
+        print(f"power: {problem}", file=sys.stderr, flush=True)
+        return 1
+
+    print(f"frequency_khz = {frequency:.4f}")
+    print(f"vdd_current_ua = {current:.4f}")
+    print(f"analog_uw = {analog_uw:.3f}")
+    print(f"bias_current_uw = {bias_uw:.3f}")
+    print(f"logic_calibrating_uw = {calibrating_uw:.3f}")
+    print(f"logic_stopped_uw = {stopped_uw:.3f}")
+    print(f"supply_uw = {analog_uw + bias_uw + stopped_uw:.3f}")
+    report("the logic's share is an estimate from OpenSTA at the default activity, on the routed logic at typical Liberty")
+    report(f"{time.monotonic() - started:.0f} s in all")
+    return 0
+
+
+if __name__ == "__main__":
+    status = main()
+    report(f"ngspice, flow and OpenSTA runs took {cpu_seconds():.1f} s of CPU")
+    sys.exit(status)

@@ -521,6 +521,8 @@ On the extracted core at ss_cold, the start-up case that begins with no input cu
 
 A capacitor from VDD to ISK would lift the node at power-up, but it would couple the supply straight into the discharge current. The row stays pending.
 
+The divider's tap switch changed this case. With it, the start-up bench at ss_cold (`signoff sim signoff/bunvic.toml startup --corner ss_cold`, extracted core) gives the zero-current case its first edge 11.68 us after the supply is ready, and the clean-clone run on the same circuit met the row as well. The same deck with the divider's switches and inverter taken out (scratch copy, one case) gave no edge within 20 us again. A probe of VA in both copies shows why. While the supply ramps, VA rises with it although VIN is 0, to 0.48 V without the switch and to 0.89 V with it at 1.5 us. XTQ's gate rises with VDD and couples into the tap, which only 300 kohm holds down, and the multiplexer couples the rest. The two paths were not separated further. The amplifier then drives a large current for about a microsecond, which charges the sink's gates before VA settles at 25 mV. The row is met and leaves signoff/pending, but the start comes from this power-up kick rather than from a designed start-up path, so a change to the divider or its switch must be rechecked with this case.
+
 ## Sign-off run time with the common-gate driver
 
 The .ci/run on a clean clone of this revision took 48 minutes on eight cores, installs, builds and tests included. Its spec check of signoff/bunvic.toml took 1863 s, its planted fault 23 s, and the whole of signoff/vfc_vic_core.toml about 71 s, so the two sign-offs together take about 33 minutes against the 30 minutes aimed at. The mismatch rows now take 30 samples at each of the three corners.
@@ -595,3 +597,16 @@ The model reads high in the middle of the span (up to +0.44% at tt) and low at 1
 ## Planted model fault
 
 tests/faults/fault-circuit-model.patch draws the four res_generic_po units of Rs at 166 um instead of 20.75 um, in the schematic and the layout. With it the model swept at tt (`make sweep-long` on a patched copy) drifts -1.86% at 105 C against -0.98% without it, and the search runs to code 31. A first try at 83 um gave -1.52% on the model, too close to the 1.5% limit to be caught at every run, so the longer slip was kept. On a patched copy with its core redrawn, the drift bench (`signoff sim signoff/bunvic.toml drift --corner tt`, extracted core) read -1.97% at 105 C and +0.89% at -20 C at code 31, and the drift row missed.
+
+## Logic's share of the supply power
+
+The power bench (benches/power.py) now adds the routed logic to the converter's transient. It runs the stock flow on vfc_cal in its own folder and reads the power from OpenSTA with the typical Liberty and parasitics extracted at the nominal rules (flow/power.tcl). While calibrating, with the clock gate held open and the data at OpenSTA's default activity, the logic draws 312.0 uW. After DONE the gate holds its clock low, every register stays still and only FOUT toggles into the logic at the 1.6 V rate, and the logic draws 1.24 uW, mostly leakage and the gate's own clock input. The supply row takes the state after DONE, because the specification states the power at full-scale input while converting.
+
+| Share at tt, 1.6 V input, code 16 | uW |
+|---|---|
+| analog, VDD current of the whole converter, extracted core | 306.56 |
+| 10 uA bench current at 1.8 V | 18.00 |
+| logic after DONE, OpenSTA estimate | 1.24 |
+| supply_uw | 325.80 |
+
+These figures come from `signoff sim signoff/bunvic.toml power --corner tt`, which took 394 s of CPU, the flow included. The logic's figure is an estimate from static activity, not a simulation of the routed netlist.
