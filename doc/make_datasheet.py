@@ -37,7 +37,7 @@ DATASHEET = DOC / "datasheet.md"
 SUPPLY_PICTURE = "datasheet_supply_rejection.png"
 LAYOUT_PICTURE = "vfc_vic_core.png"
 FITTED = ROOT / "model" / "fitted"
-MODEL_FOLDER = RUNS_FOLDER / "model"
+MODEL_FOLDER = ROOT / "build" / "datasheet_model"
 CURVE_POINTS = 31
 RANGE_INPUTS = {0: (0.1, 1.6), 1: (0.05, 0.8)}
 DRIFT_TEMPS = np.linspace(-20.0, 105.0, 26)
@@ -51,6 +51,7 @@ VIEW_BY_BENCH = {
     "model": "model",
     "logic": "logic in Icarus",
     "power": "extracted, with the logic's OpenSTA estimate",
+    "flow": "routed logic",
 }
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -608,7 +609,7 @@ def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], c
     text += [
         "## Curves from the model",
         "",
-        f"The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that make model fitted at each corner from block runs on transistors. They are the model's, not the transistors'. The model bench holds the model within {agreement} of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select.",
+        f"The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that make model fitted at each corner from block runs on transistors. They are the model's, not the transistors'. The model bench holds the model within {agreement} of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select. The model's loop delay is one fixed term, so the model bows the transfer more than the transistors do, and its linearity over 31 points reads higher than the linearity bench's nine points on transistors (design notes, section Verilog-A model against the transistors).",
         "",
         *model_table(curves),
         "",
