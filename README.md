@@ -80,7 +80,9 @@ The model bench (benches/model.py) fits the card at its corner from the blocks a
 
 ## Logic flow
 
-flow/run.sh runs the stock OpenROAD-flow-scripts on vfc_cal with the sky130hd cells, a 40 MHz clock, the slow and fast Liberty corners and a 5% derate. The flow bench (`signoff sim signoff/bunvic.toml flow`) runs it in its own folder and prints the routing and antenna violations and the worst setup and hold slack, which OpenSTA reads from the final design with one corner loaded at a time.
+flow/run.sh runs the stock OpenROAD-flow-scripts on vfc_cal with the sky130hd cells, a 40 MHz clock, the slow and fast Liberty corners and a 5% derate. The flow bench (`signoff sim signoff/bunvic.toml flow`, or `make logic-flow`) runs it in its own folder and prints the routing and antenna violations and the worst setup and hold slack, which OpenSTA reads from the final design with one corner loaded at a time.
+
+The power bench runs the same flow in its own folder and adds the routed logic's power after DONE to the converter's supply power. OpenSTA gives it at the typical Liberty from static activity, with the clock gate closed and FOUT toggling at the 1.6 V rate, so it is an estimate. At tt the logic draws 312 uW while it calibrates and 1.24 uW after DONE (doc/design_notes.md, Logic's share of the supply power).
 
 ## Input resistance
 
@@ -88,39 +90,41 @@ VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operati
 
 ## Results
 
-The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of this design, with every bench at each corner. The loop, trim, linearity, drift, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 30 at ss_cold and 1 at ff_hot.
+The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of revision 364d9a1, with every bench at each corner, and doc/datasheet.md is generated from the same run. The loop, trim, linearity, range, drift, model, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 30 at ss_cold and 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
 | Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 718.19 | 722.38 | 726.26 | trim, extracted |
 | Error before trim, code 16 (stretch) | -19 to 34% | 2.98 | -17.72 | 32.01 | trim, extracted |
-| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.64 to 0.17 | -0.71 to 0.46 | -1.00 to 1.00 | mismatch, schematic, model |
-| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.78 to 0.72 | -1.07 to 0.54 | -1.05 to 2.71, 4 outside | mismatch, schematic, model |
+| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.73 to 0.33 | -0.70 to 0.54 | -1.05 to 1.00 | mismatch, schematic, model |
+| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.80 to 0.75 | -1.47 to 0.52 | -0.95 to 2.98, 4 outside | mismatch, schematic, model |
 | Linearity, nine points at the selected code | at most 1.5% of span | 0.789 | 0.789 | 0.796 | linearity, extracted |
 | Gain at the selected code | | 588.0 kHz/V | 591.4 kHz/V | 593.7 kHz/V | linearity, extracted |
-| Linearity in range 1, nine points from 0.05 to 0.8 V | at most 1.5% of span | 0.811 | 0.846 | 0.802 | range, extracted, separate run |
-| Gain of range 1 over range 0 at the selected code | 1.99 to 2.01 | 1.9995 | 1.9985 | 2.0000 | range, extracted, separate run |
-| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 70.1 | 82.2 | 54.5 | loop, extracted |
+| Linearity in range 1, nine points from 0.05 to 0.8 V | at most 1.5% of span | 0.811 | 0.846 | 0.802 | range, extracted |
+| Gain of range 1 over range 0 at the selected code | 1.99 to 2.01 | 1.9995 | 1.9985 | 2.0000 | range, extracted |
+| Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 70.1 | 82.2 | 54.6 | loop, extracted |
 | Loop crossover, 1.6 V input | | 3.93 MHz | 5.76 MHz | 3.16 MHz | loop, extracted |
 | Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.038 | 0.034 | 0.048 | jitter, extracted |
 | Wrong decisions in one search step | 0 | 0 | 0 | 0 | step, schematic |
 | Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | 0.20, -1.03 | 0.15, -0.98 | 0.21, -0.98 | drift, extracted |
-| First output edge after the supply ramp, every case | at most 20 us | 14.95 | no edge in one case | 4.88 | startup, extracted |
+| First output edge after the supply ramp, every case | at most 20 us | 3.45 | 11.68 | 1.02 | startup, extracted |
 | Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 11.02 | 11.91 | 10.28 | comparator, schematic |
 | Least saturation margin | at least 50 mV | 78.8 | 60.4 | 71.0 | margin, schematic |
 | Off trim legs' leakage at 0.1 V | at most 0.1% | 7e-9 | 3e-15 | 0.0034 | margin, schematic |
 | Worst trim step less one LSB | within 0.5 LSB | -0.0036 | -0.0042 | -0.0042 | trim_dnl, schematic |
 | Supply rejection to the current at 1 MHz | at least 40 dB | 0.84 | 0.82 | 0.83 | supply, extracted |
-| Period change when the time step is halved | at most 0.02% | 0.0010 | | | convergence, extracted |
-| Supply power at 1.6 V input, code 16 | at most 350 uW | 324.6 | | | power, extracted |
+| Period change when the time step is halved | at most 0.02% | 0.0007 | | | convergence, extracted |
+| Supply power at 1.6 V input, code 16, the logic after DONE included | at most 350 uW | 325.8 | | | power, extracted, logic from OpenSTA |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
-| DONE after reset release, calibration on the model | at most 200 us | 133.9 | 135.9 | 127.0 | model, model with the logic, separate run |
-| Model against transistors, nine inputs at the selected code | at most 1% | 0.441 | 0.488 | 0.549 | model, model and extracted, separate run |
-| Failed checks of the logic's self-checking bench | 0 | 0 | | | logic, model, separate run |
-| Routing, DRC and antenna violations after the stock flow | 0 | 0 | | | flow, separate run |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 10.34, 0.174 | | | flow, separate run |
+| DONE after reset release, calibration on the model | at most 200 us | 133.9 | 135.9 | 127.0 | model, model with the logic |
+| Model against transistors, nine inputs at the selected code | at most 1% | 0.441 | 0.488 | 0.549 | model, model and extracted |
+| Failed checks of the logic's self-checking bench | 0 | 0 | | | logic, model |
+| Routing, DRC and antenna violations after the stock flow | 0 | 0 | | | flow, routed logic |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 10.34, 0.174 | | | flow, routed logic |
 
-The two range 1 rows come from separate runs of `signoff sim signoff/bunvic.toml range --corner C` on the revision that added the tap switch, not from the clean-clone run (doc/design_notes.md, Second range). The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points; the model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. At ss_cold the start-up case that begins with no input current and then converts 0.1 V gives no edge within 20 us, because the discharge sink's gates charge slowly at 0.85 uA before a whole 60 kHz period; the cases at 1.2 V take 3.1 us at most. Those rows, every block's mismatch at ff_hot and the supply rejection are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and leaves out the logic, whose clock is stopped after DONE. The model, logic and flow rows are newer than that run and come from separate `signoff sim signoff/bunvic.toml BENCH --corner C` runs of their benches. The logic bench then read a converter table written from the transfer equations with nominal numbers; it now reads the fitted model's cards in model/fitted (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient.
+The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points. The model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. Those two rows are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and the routed logic's OpenSTA estimate after DONE, 1.24 uW, when its clock is stopped. The logic bench reads a converter table that the compiled Verilog-A model writes from the fitted cards in model/fitted (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. The start-up case from zero input current at ss_cold gives its first edge at 11.68 us. It relies on VA rising with the supply through the divider's tap switch, as doc/design_notes.md describes (Start-up from zero input current at ss_cold).
+
+The whole .ci/run took 70 minutes on eight cores. Its spec check of signoff/bunvic.toml took 3660 s, its three planted faults 456 s, and signoff/vfc_vic_core.toml about 81 s.
 
 The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 
@@ -137,24 +141,24 @@ make setup
 make all cal CORNER=tt
 ```
 
-`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic and the pytest cases (`make test`), and `make cal` draws the core and runs the trim bench on the extracted core at the corner that you name. The test command alone is `make test`.
+`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic, the logic's flow and the pytest cases (`make test` runs the benches and the pytest cases without the flow), and `make cal` draws the core and runs the trim bench on the extracted core at the corner that you name. The test command alone is `make test`.
 
 | Target | Does |
 |---|---|
-| sim | power and start-up benches of the whole converter at CORNER |
+| sim | power bench (the whole converter and the routed logic's share) and start-up bench at CORNER |
 | cal | the trim search on the whole converter at CORNER |
 | crossings | margin, trim step, comparator and loop benches at the seven crossings of the corners, outside CI |
 | mismatch-check | the transfer model against whole-circuit transients of three mismatch samples at tt, outside CI |
-| logic | the co-simulation libraries and the logic's Icarus benches |
+| logic | the co-simulation libraries, the logic's Icarus benches and the flow |
 | test | the logic's Icarus benches and the pytest cases |
 | core | the drawn core's layout and its picture, see doc/vfc_vic_core.md |
 | signoff | every check of signoff/bunvic.toml at every corner |
 | model | the model bench at CORNER, keeping the fitted card in model/fitted |
 | sweep-long | 65-point linearity and temperature sweeps on the model at CORNER, recorded in doc/sweeps |
-| datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER |
+| datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER and the model's curves at every corner |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.71 V, -20 C) and ff_hot (ff devices, resistors and capacitors low, 1.89 V, 105 C).
 
-## What is not built yet
+## Open items
 
-`make datasheet` writes doc/datasheet.md and its supply rejection plot, and says which of the model's curves are still missing. The power bench gives the analog share only, because the logic's share from OpenSTA is not yet added to it. signoff/pending lists each of them and every row that is not met, with its reason. These design goals are missed and stay open there: the start-up from zero input current at ss_cold, the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well.
+signoff/pending lists every row and design goal that is not met, with its reason, and CI prints it. These stay open there: the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well. The attempts at each are recorded in doc/design_notes.md.

@@ -505,8 +505,11 @@ The specification's mismatch row takes its samples at tt only, so a project row,
 | tt, common-gate driver | 14 | -0.64 to 0.17 | -0.78 to 0.72 | none |
 | ss_cold, common-gate driver | 30 | -0.71 to 0.46 | -1.07 to 0.54 | none |
 | ff_hot, common-gate driver | 1 | -1.00 to 1.00 | -1.05 to 2.71 | 4 of 30, every block |
+| tt, with the tap switch | | -0.73 to 0.33 | -0.80 to 0.75 | none |
+| ss_cold, with the tap switch | | -0.70 to 0.54 | -1.47 to 0.52 | none |
+| ff_hot, with the tap switch | | -1.05 to 1.00 | -0.95 to 2.98 | 4 of 30, every block |
 
-At ff_hot the nominal part selects code 0 or 1, and with the comparators' draws (threshold sigma 4.4 mV) five samples need less current than code 0 gives. Both ends of the trim are used: ss_cold selects codes up to 31 with every block's mismatch. Moving the timing capacitor would only move the misses to ss_cold, so the row waits on the comparator offset, listed as comparator-offset.
+The last three lines come from the .ci/run sign-off of the revision that added the logic's power share, with the divider's tap switch in the circuit. The selected codes were not read from that run. At ff_hot the nominal part selects code 0 or 1, and with the comparators' draws (threshold sigma 4.4 mV) five samples need less current than code 0 gives. Both ends of the trim are used: ss_cold selects codes up to 31 with every block's mismatch. Moving the timing capacitor would only move the misses to ss_cold, so the row waits on the comparator offset, listed as comparator-offset.
 
 ## Start-up from zero input current at ss_cold
 
@@ -610,3 +613,22 @@ The power bench (benches/power.py) now adds the routed logic to the converter's 
 | supply_uw | 325.80 |
 
 These figures come from `signoff sim signoff/bunvic.toml power --corner tt`, which took 394 s of CPU, the flow included. The logic's figure is an estimate from static activity, not a simulation of the routed netlist.
+
+## Sign-off run time with the model, range and power benches
+
+The .ci/run on a clean clone of revision 364d9a1 took 70 minutes on eight cores. Its spec check of signoff/bunvic.toml took 3660 s, the three planted faults 456 s and the whole of signoff/vfc_vic_core.toml about 81 s, so the two sign-offs took about 70 minutes against the 30-minute aim. The CPU times below come from that run's command logs. They read higher than the separate runs of the same benches, because about twenty simulations shared the eight cores for most of the run.
+
+| Bench | CPU seconds, tt | ss_cold | ff_hot |
+|---|---|---|---|
+| range | 2135 | 2217 | 2106 |
+| linearity | 2016 | 1927 | 1856 |
+| model | 1331 | 1315 | 1321 |
+| mismatch, 30 samples | 865 | 936 | 677 |
+| step | 867 | 833 | 741 |
+| drift | 574 | 580 | 464 |
+| trim | 439 | 424 | 404 |
+| convergence | 456 | | |
+| power, flow included | 453 | | |
+| flow | 342 | | |
+
+The range, linearity and model benches each simulate nine inputs of the whole circuit on the extracted core at 1 ns, and together they take about 60% of the CPU that the command benches report. The deck benches (comparator, loop, startup, supply) print no CPU time. They judge different rows, so none reads another's runs. The aim stays open in signoff/pending.
