@@ -11,7 +11,9 @@ from bunvic.errors import BunvicError
 from bunvic.measure import linearity
 
 INPUTS = np.linspace(0.1, 1.6, 9)
-POINT_PERIODS = 3
+# Measure one period after the first, because every later period of the clean-clone run's
+# waveforms agreed with the last within 0.001% from the initial condition at the steady swing
+POINT_PERIODS = 2
 
 
 def main() -> int:

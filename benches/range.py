@@ -11,7 +11,9 @@ from bunvic.errors import BunvicError
 from bunvic.measure import gain_ratio, linearity
 
 INPUTS = np.linspace(0.05, 0.8, 9)
-POINT_PERIODS = 3
+# Measure one period after the first, because every later period of the clean-clone run's
+# waveforms agreed with the last within 0.001% from the initial condition at the steady swing
+POINT_PERIODS = 2
 
 # Take range 0 at the three inputs that put range 1's ends and middle on VA, not at all nine.
 # The converter's bow follows VA and cancels between the ranges, but the multiplexer's loss

@@ -55,7 +55,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
    * - R9
      - CI too long on two cores.
      - medium
-     - Every whole-circuit transient starts from an initial condition at the steady swing and runs about ten periods. Linearity points run four periods.
+     - Every whole-circuit transient starts from an initial condition at the steady swing and runs about ten periods. The linearity, range and model points run two periods and measure the second.
      - CPU time of each bench in doc/design_notes.md
    * - R10
      - Comparing counts with 444 sets the target 0.1% high.

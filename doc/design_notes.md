@@ -632,3 +632,5 @@ The .ci/run on a clean clone of revision 364d9a1 took 70 minutes on eight cores.
 | flow | 342 | | |
 
 The range, linearity and model benches each simulate nine inputs of the whole circuit on the extracted core at 1 ns, and together they take about 60% of the CPU that the command benches report. The deck benches (comparator, loop, startup, supply) print no CPU time. They judge different rows, so none reads another's runs. The aim stays open in signoff/pending.
+
+In that run's linearity and range waveforms at tt, every period after the first agreed with the last within 0.001% at all twelve inputs, because each transient starts at the steady swing. The linearity and range benches therefore measure two periods, as the model bench does, instead of three, which shortens each point's transient by about a quarter. Separate runs at tt (`signoff sim signoff/bunvic.toml linearity --corner tt` and `range --corner tt`, side by side) gave the same figures to the printed digits, 0.7888% and 0.8113% of span and a ratio of 1.99953, and took 1321 s and 1693 s of CPU. The selection of the code on transistors, three transients of ten periods at 1.2 V, is not shortened.
