@@ -90,7 +90,7 @@ VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operati
 
 ## Results
 
-The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of revision 364d9a1, with every bench at each corner, and doc/datasheet.md is generated from the same run. The loop, trim, linearity, range, drift, model, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 30 at ss_cold and 1 at ff_hot.
+The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of revision d9bb628, with every bench at each corner, and doc/datasheet.md is generated from the same run. The loop, trim, linearity, range, drift, model, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 30 at ss_cold and 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on 
 
 The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points. The model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. Those two rows are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and the routed logic's OpenSTA estimate after DONE, 1.24 uW, when its clock is stopped. The logic bench reads a converter table that the compiled Verilog-A model writes from the fitted cards in model/fitted (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. The start-up case from zero input current at ss_cold gives its first edge at 11.68 us. It relies on VA rising with the supply through the divider's tap switch, as doc/design_notes.md describes (Start-up from zero input current at ss_cold).
 
-The whole .ci/run took 70 minutes on eight cores. Its spec check of signoff/bunvic.toml took 3660 s, its three planted faults 456 s, and signoff/vfc_vic_core.toml about 81 s.
+The whole .ci/run took 65 minutes on eight cores. Its spec check of signoff/bunvic.toml took 3334 s, its three planted faults 434 s, and signoff/vfc_vic_core.toml about 94 s.
 
 The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 

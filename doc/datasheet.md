@@ -63,7 +63,7 @@ On the Verilog-A model with the logic, DONE rises 135.9 us after reset release a
 
 ## Results
 
-The figures come from the sign-off run of revision 364d9a1, whose verdict was OPEN. All 20 of its source inputs match this revision. Its build products (build/layout/vfc_vic_core.gds) were not compared, because each build makes them anew.
+The figures come from the sign-off run of revision d9bb628, whose verdict was OPEN. All 20 of its source inputs match this revision. Its build products (build/layout/vfc_vic_core.gds) were not compared, because each build makes them anew.
 Each row is given at every corner at which it is specified. The view says whether the figure comes from the extracted core with the other blocks as schematics, from schematics alone, or through a model. A row with several values at a corner lists them, or gives their range.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | View |
@@ -72,8 +72,8 @@ Each row is given at every corner at which it is specified. The view says whethe
 | Frequency at 1.2 V with the searched trim code, whole circuit on transistors | 709.2 to 730.8 | kHz | 718.19 | 722.38 | 726.25 | trim | extracted |
 | Error of the calibrated 1.2 V frequency, with trim-leg and amplifier mismatch added through the model | -1.5 to 1.5 | % | -0.7329 to 0.333, 30 samples |  |  | mismatch | schematic through the transfer model |
 | Error at 1.2 V at code 16, before trim, reported; a 0.75 to 1.25 trim reaches about -19% to +34% from there (stretch) | -19 to 34 | % | 2.977 | -17.724 | 32.01 | trim | extracted |
-| Largest deviation from the regression line, nine points from 0.1 to 1.6 V, whole circuit | at most 1.5 | % of span | 0.7888 | 0.7891 | 0.7956 | linearity | extracted |
-| Stretch goal for the same figure (stretch) | at most 0.5 | % of span | 0.7888 | 0.7891 | 0.7956 | linearity | extracted |
+| Largest deviation from the regression line, nine points from 0.1 to 1.6 V, whole circuit | at most 1.5 | % of span | 0.7888 | 0.7892 | 0.7956 | linearity | extracted |
+| Stretch goal for the same figure (stretch) | at most 0.5 | % of span | 0.7888 | 0.7892 | 0.7956 | linearity | extracted |
 | Phase margin of the voltage-to-current loop at 0.1, 0.85 and 1.6 V input | at least 50 | deg | 72.763, 70.081, 72.128 | 82.493, 82.17, 82.649 | 66.738, 54.553, 55.594 | loop | extracted |
 | Period jitter at 720 kHz, an estimate from .noise of mirror current and comparator input over the ramp slope | at most 0.1 | % rms | 0.03791 | 0.0336 | 0.04768 | jitter | extracted |
 | Stretch goal for the same estimate (stretch) | at most 0.03 | % rms | 0.03791 | 0.0336 | 0.04768 | jitter | extracted |
@@ -95,7 +95,7 @@ Each row is given at every corner at which it is specified. The view says whethe
 | Error of the calibrated 1.2 V frequency with every block's mismatch, through the model | -1.5 to 1.5 | % | -0.7967 to 0.7518, 30 samples | -1.4712 to 0.5215, 30 samples | -0.9529 to 2.9818, 30 samples | mismatch | schematic through the transfer model |
 | Least \|Vds\| - \|Vdsat\| of every device meant to be saturated, over inputs, codes, ramp states and comparator trips | at least 50 | mV | 78.84 | 60.37 | 70.96 | margin | schematic |
 | Rejection from VDD to the current through Rs at 1 MHz, 1.2 V input | at least 40 | dB | 0.82841 | 0.82056 | 0.80999 | supply | extracted |
-| Linearity error of range 1 against its regression line, nine points from 0.05 to 0.8 V at the code selected in range 0 | at most 1.5 | % of span | 0.8113 | 0.8463 | 0.8018 | range | extracted |
+| Linearity error of range 1 against its regression line, nine points from 0.05 to 0.8 V at the code selected in range 0 | at most 1.5 | % of span | 0.8113 | 0.8464 | 0.8017 | range | extracted |
 | Regression gain of range 1 over that of range 0 at the same code, range 0 from its points at 0.1, 0.85 and 1.6 V | 1.99 to 2.01 |  | 1.9995 | 1.9985 | 2 | range | extracted |
 | Change of the 720 kHz period when the whole-circuit benches' time step is halved | at most 0.02 | % | 0.00068 |  |  | convergence | extracted |
 

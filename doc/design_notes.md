@@ -634,3 +634,5 @@ The .ci/run on a clean clone of revision 364d9a1 took 70 minutes on eight cores.
 The range, linearity and model benches each simulate nine inputs of the whole circuit on the extracted core at 1 ns, and together they take about 60% of the CPU that the command benches report. The deck benches (comparator, loop, startup, supply) print no CPU time. They judge different rows, so none reads another's runs. The aim stays open in signoff/pending.
 
 In that run's linearity and range waveforms at tt, every period after the first agreed with the last within 0.001% at all twelve inputs, because each transient starts at the steady swing. The linearity and range benches therefore measure two periods, as the model bench does, instead of three, which shortens each point's transient by about a quarter. Separate runs at tt (`signoff sim signoff/bunvic.toml linearity --corner tt` and `range --corner tt`, side by side) gave the same figures to the printed digits, 0.7888% and 0.8113% of span and a ratio of 1.99953, and took 1321 s and 1693 s of CPU. The selection of the code on transistors, three transients of ten periods at 1.2 V, is not shortened.
+
+The .ci/run on a clean clone of the revision with two periods (d9bb628) took 65 minutes. Its spec check of signoff/bunvic.toml took 3334 s against 3660 s before, its planted faults 434 s and signoff/vfc_vic_core.toml about 94 s. The linearity bench took 1738, 1738 and 1573 s of CPU and the range bench 1626, 1612 and 1548 s at tt, ss_cold and ff_hot. Every figure of the two benches moved by at most one in the last printed digit (linearity 0.7892% at ss_cold against 0.7891%, range 1 linearity 0.8017% at ff_hot against 0.8018%). The two sign-offs still take more than twice the 30-minute aim, so the aim stays open.
