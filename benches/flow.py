@@ -4,11 +4,10 @@ import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
-from orfs import (CORNERS, FlowError, ROOT, cpu_seconds, logs_folder, one_number, reports_folder, results_folder,
-                  run_flow, run_openroad)
+from orfs import (CORNERS, FlowError, ROOT, logs_folder, one_number, reports_folder, results_folder,
+                  run_bench, run_flow, run_openroad)
 
 FLOW_LIMIT_S = 40 * 60
 STA_LIMIT_S = 5 * 60
@@ -64,7 +63,6 @@ def corner_slack(work: Path, corner: str) -> tuple[float, float]:
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
     work = folder / "orfs"
-    started = time.monotonic()
 
     try:
         # Run the whole flow afresh
@@ -85,11 +83,8 @@ def main() -> int:
     print(f"violations = {drc + antennas}")
     print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.4f}")
     print(f"hold_slack_ns = {min(hold for _, hold in slacks):.4f}")
-    report(f"{time.monotonic() - started:.0f} s in all")
     return 0
 
 
 if __name__ == "__main__":
-    status = main()
-    report(f"flow and timing runs took {cpu_seconds():.1f} s of CPU")
-    sys.exit(status)
+    run_bench(main, report, "flow and timing runs")

@@ -5,7 +5,9 @@ import re
 import resource
 import signal
 import subprocess
+import sys
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +32,15 @@ def cpu_seconds() -> float:
     """CPU time of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def run_bench(main, report, runs: str) -> None:
+    """Run a bench's main, report its time and the CPU of its runs, and exit with its status."""
+    started = time.monotonic()
+    status = main()
+    report(f"{time.monotonic() - started:.0f} s in all")
+    report(f"{runs} took {cpu_seconds():.1f} s of CPU")
+    sys.exit(status)
 
 
 def results_folder(work: Path) -> Path:

@@ -2,11 +2,10 @@
 
 import re
 import sys
-import time
 from pathlib import Path
 
 from whole import TIME_STEP, SimulationError, corner_from_environment, include_lines, run_deck, source_lines
-from orfs import CORNERS, FlowError, ROOT, cpu_seconds, one_number, results_folder, run_flow, run_openroad
+from orfs import CORNERS, FlowError, ROOT, one_number, results_folder, run_bench, run_flow, run_openroad
 
 FULL_SCALE = 1.6
 CODE = 16
@@ -78,7 +77,6 @@ def logic_share(work: Path) -> tuple[float, float]:
 
 
 def main() -> int:
-    started = time.monotonic()
     try:
         corner = corner_from_environment()
 
@@ -104,11 +102,8 @@ def main() -> int:
     print(f"logic_stopped_uw = {stopped_uw:.3f}")
     print(f"supply_uw = {analog_uw + bias_uw + stopped_uw:.3f}")
     report("the logic's share is an estimate from OpenSTA at the default activity, on the routed logic at typical Liberty")
-    report(f"{time.monotonic() - started:.0f} s in all")
     return 0
 
 
 if __name__ == "__main__":
-    status = main()
-    report(f"ngspice, flow and OpenSTA runs took {cpu_seconds():.1f} s of CPU")
-    sys.exit(status)
+    run_bench(main, report, "ngspice, flow and OpenSTA runs")
