@@ -1,8 +1,12 @@
 """Time step convergence bench."""
 
 import sys
+from pathlib import Path
 
-from whole import corner_from_environment, measure_period, SimulationError, TIME_STEP, report_cpu
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, measure_period, SimulationError, TIME_STEP, report_cpu  # noqa: E402
 
 CODE = 16
 VIN = 1.2

@@ -4,7 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-from whole import ROOT, core_lines, corner_from_environment, run_deck, SimulationError, report_cpu
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import core_lines, corner_from_environment, run_deck, SimulationError, report_cpu  # noqa: E402
 
 SUPPLY_DECK = ROOT / "benches" / "supply.sp"
 INPUT_VOLTS = 0.85

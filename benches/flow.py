@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from orfs import (CORNERS, FlowError, ROOT, logs_folder, one_number, reports_folder, results_folder,
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flow.orfs import (CORNERS, FlowError, logs_folder, one_number, reports_folder, results_folder,  # noqa: E402
                   run_bench, run_flow, run_openroad)
 
 FLOW_LIMIT_S = 40 * 60

@@ -6,9 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from whole import core_lines, corner_from_environment, run_deck, SimulationError, report_cpu
-from bunvic.jitter import period_rms_pct, read_spectrum
-from bunvic.errors import BunvicError
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import core_lines, corner_from_environment, run_deck, SimulationError, report_cpu  # noqa: E402
+from bunvic.jitter import period_rms_pct, read_spectrum  # noqa: E402
+from bunvic.errors import BunvicError  # noqa: E402
 
 FREQUENCY = 720e3
 PERIOD = 1.0 / FREQUENCY

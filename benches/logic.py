@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vamodel import compile_model, evaluate, read_fitted  # noqa: E402
-from whole import SimulationError  # noqa: E402
+from model.card import compile_model, evaluate, read_fitted  # noqa: E402
+from bunvic.simulate import SimulationError  # noqa: E402
 
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 RUN_SECONDS = 600

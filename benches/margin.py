@@ -4,8 +4,12 @@ import re
 import sys
 from dataclasses import dataclass
 from fnmatch import fnmatch
+from pathlib import Path
 
-from whole import corner_from_environment, include_lines, run_deck, source_lines, SimulationError, report_cpu
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, include_lines, run_deck, source_lines, SimulationError, report_cpu  # noqa: E402
 
 INPUTS = (0.1, 0.85, 1.6)
 CODES = (0, 16, 31)

@@ -1,12 +1,16 @@
 """Mismatch bench."""
 
 import sys
+from pathlib import Path
 
-from whole import corner_from_environment, SimulationError, report_cpu
-from fit import measure, Pass, whole_converter
-from bunvic.errors import BunvicError
-from bunvic.model import Converter
-from bunvic.search import search, TARGET_HZ
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, SimulationError, report_cpu  # noqa: E402
+from model.blocks import measure, Pass, whole_converter  # noqa: E402
+from bunvic.errors import BunvicError  # noqa: E402
+from bunvic.model import Converter  # noqa: E402
+from bunvic.search import search, TARGET_HZ  # noqa: E402
 
 
 def legs_and_amplifier(sample: Pass, nominal: Pass) -> Converter:

@@ -2,13 +2,17 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from whole import corner_from_environment, run_deck, SimulationError, subcircuit_ports, ROOT, TIME_STEP
-from fit import (CORE_BLOCKS, instance, measure, read_pass, read_results, static_deck,
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, run_deck, SimulationError, subcircuit_ports, TIME_STEP  # noqa: E402
+from model.blocks import (CORE_BLOCKS, instance, measure, read_pass, read_results, static_deck,  # noqa: E402
                  trip_lines, whole_converter)
-from bunvic.errors import BunvicError
-from bunvic.measure import file_edges, period
-from bunvic.search import count_from_period, nearness, search
+from bunvic.errors import BunvicError  # noqa: E402
+from bunvic.measure import file_edges, period  # noqa: E402
+from bunvic.search import count_from_period, nearness, search  # noqa: E402
 
 PERIODS = 6
 

@@ -4,8 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-from whole import TIME_STEP, SimulationError, corner_from_environment, include_lines, run_deck, source_lines
-from orfs import CORNERS, FlowError, ROOT, one_number, results_folder, run_bench, run_flow, run_openroad
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import TIME_STEP, SimulationError, corner_from_environment, include_lines, run_deck, source_lines  # noqa: E402
+from flow.orfs import CORNERS, FlowError, one_number, results_folder, run_bench, run_flow, run_openroad  # noqa: E402
 
 FULL_SCALE = 1.6
 CODE = 16

@@ -4,12 +4,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from pathlib import Path
 
-from whole import ROOT, corner_from_environment, expected_period, include_lines, run_deck, SimulationError, TIME_STEP, report_cpu
-from bunvic.measure import file_edges
-from bunvic.search import count_from_period, above_target, COUNT_TARGET, COUNT_SCALE
-from bunvic.waveform import read_wrdata
-from bunvic.errors import BunvicError
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, expected_period, include_lines, run_deck, SimulationError, TIME_STEP, report_cpu  # noqa: E402
+from bunvic.measure import file_edges  # noqa: E402
+from bunvic.search import count_from_period, above_target, COUNT_TARGET, COUNT_SCALE  # noqa: E402
+from bunvic.waveform import read_wrdata  # noqa: E402
+from bunvic.errors import BunvicError  # noqa: E402
 
 # preset code, bit under trial
 PRESETS = ((31, 0), (1, 0))

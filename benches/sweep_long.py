@@ -6,11 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from whole import ROOT, corner_from_environment, SimulationError, report_cpu
-from vamodel import compile_model, evaluate, fit_model, write_fitted
-from bunvic.errors import BunvicError
-from bunvic.measure import linearity
-from bunvic.search import search
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, SimulationError, report_cpu  # noqa: E402
+from model.card import compile_model, evaluate, fit_model, write_fitted  # noqa: E402
+from bunvic.errors import BunvicError  # noqa: E402
+from bunvic.measure import linearity  # noqa: E402
+from bunvic.search import search  # noqa: E402
 
 POINTS = 65
 RANGE_INPUTS = {0: (0.1, 1.6), 1: (0.05, 0.8)}

@@ -3,7 +3,10 @@
 import sys
 from pathlib import Path
 
-from whole import ROOT, corner_from_environment, run_deck, SimulationError, report_cpu
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bunvic.simulate import corner_from_environment, run_deck, SimulationError, report_cpu  # noqa: E402
 
 CODES = 32
 

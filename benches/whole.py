@@ -1,217 +1,178 @@
-"""Whole-converter transients."""
+"""Model bench."""
 
-import os
-import resource
-import subprocess
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunvic.measure import file_edges, period  # noqa: E402
+from bunvic.simulate import corner_from_environment, measure_period, run_deck, SimulationError, report_cpu  # noqa: E402
+from selection import WORKERS  # noqa: E402
+from model.card import compile_model, evaluate, fit_model, model_lines, write_fitted  # noqa: E402
 from bunvic.errors import BunvicError  # noqa: E402
+from bunvic.search import count_from_period, search  # noqa: E402
 
-SELECTS = ("in", "12", "03")
-NOMINAL_KHZ_PER_V = 600.0
+LIBRARY = ROOT / "build" / "logic" / "vfc_cal_cosim.so"
+INPUTS = np.linspace(0.1, 1.6, 9)
+POINT_PERIODS = 2
+CALIBRATION_INPUT = 0.85
 
-# Largest time step at which halving it moves the 720 kHz period less than 0.02%, from the convergence run
-TIME_STEP = 1e-9
+# Release reset in the clock's low half, because d_cosim applies a release and an edge on one time point together
+RESET_RELEASE = 118.75e-9
+RUN_TIME = 230e-6
 
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or gave no usable waveform."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
+# Logic outputs, first to last as the wrapper's output vector runs from its top bit
+OUTPUTS = ["range_tap", "sel_in", "sel_12", "sel_03", "t4", "t3", "t2", "t1", "t0", "done", "error",
+           *(f"offset{i}" for i in range(11, -1, -1))]
 
 
-def corner_from_environment() -> Corner:
-    """Read the corner that the sign-off tool sets for a command bench."""
-    try:
-        return Corner(
-            name=os.environ["SIGNOFF_CORNER"],
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            temp=float(os.environ["SIGNOFF_TEMP"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]),
-            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            folder=Path(os.environ["SIGNOFF_DIR"]),
-        )
-    except KeyError as missing:
-        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
-
-
-def expected_period(vin: float, code: int) -> float:
-    """Rough period from the nominal gain, used only to size a run."""
-    gain = (45 + code) / 60.0
-    return 1.0 / (NOMINAL_KHZ_PER_V * 1e3 * max(vin, 0.05) * gain)
-
-
-def include_lines(corner: Corner) -> list[str]:
-    """The corner's models, the sign-off's cells and the levels above them.
-
-    The sign-off's netlist holds the extracted core once the core has a layout,
-    and then its schematic must stay out.
-    """
-    return [f".include {corner.header}", f".include {corner.netlist}", *core_lines(corner),
-            f".include {ROOT / 'circuits' / 'vfc_top.spice'}"]
-
-
-def core_lines(corner: Corner) -> list[str]:
-    """The core's schematic, unless the sign-off's netlist holds its extraction."""
-    if "vfc_vic_core" in subcircuit_ports(corner.netlist):
-        return []
-    return [f".include {ROOT / 'circuits' / 'vfc_vic_core.spice'}"]
-
-
-def source_lines(corner: Corner, code: int, vin: float, select: str, tap: int = 0) -> list[str]:
-    """Supply, bench current, references, input, selects, range tap and trim, as the logic holds them."""
-    if select not in SELECTS:
-        raise SimulationError(f"unknown select {select}")
-    if not 0 <= code <= 31:
-        raise SimulationError(f"code {code} out of range")
-    if tap not in (0, 1):
-        raise SimulationError(f"range {tap} is neither 0 nor 1")
-    bits = [(code >> i) & 1 for i in range(5)]
-    levels = {name: (corner.vdd if select == name else 0.0) for name in SELECTS}
-    lines = [
-        "* supply and bench current",
-        "VDD vdd 0 {vdd}",
-        "IB 0 nb 10u",
-        "RB nb 0 20Meg",
+def cosim_deck(osdi, fit, vdd: float, temp: float, range_pin: int) -> str:
+    """The fitted model through d_osc into the Verilated logic, from reset release to DONE."""
+    if not LIBRARY.exists():
+        raise SimulationError(f"{LIBRARY} is missing; run make logic first")
+    digital = " ".join(f"{name}_d" for name in OUTPUTS)
+    analog = " ".join(OUTPUTS)
+    selected = ["t0", "t1", "t2", "t3", "t4", "done", "error", *(f"offset{i}" for i in range(12))]
+    return "\n".join([
+        "* fitted model with the calibration logic",
+        *model_lines(osdi, fit),
+        f".temp {temp}",
         "",
-        "* references and input through their source resistance",
-        "VR12 r12s 0 1.2",
-        "RR12 r12s vref12 100",
-        "VR03 r03s 0 0.3",
-        "RR03 r03s vref03 100",
-        f"VIN vins 0 {vin}",
-        "RIN vins vin 1k",
+        "* inputs and references",
+        f"VIN vin 0 {CALIBRATION_INPUT}",
+        "VR12 vref12 0 1.2",
+        "VR03 vref03 0 0.3",
         "",
-        "* static selects and trim, as the logic holds them",
-    ]
-    for name in SELECTS:
-        lines += [f"VSEL{name} sel{name}s 0 {levels[name]}", f"RSEL{name} sel{name}s sel_{name} 1k"]
-    lines += [f"VRANGE ranges 0 {tap * corner.vdd}", "RRANGE ranges range 1k"]
-    for i, bit in enumerate(bits):
-        lines += [f"VT{i} t{i}s 0 {bit * corner.vdd}", f"RT{i} t{i}s t{i} 1k"]
-    return lines
-
-
-def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None,
-              step: float = TIME_STEP, tap: int = 0) -> str:
-    """Type out one transient of the whole converter."""
-    lines = [
-        f"* whole converter, code {code}, input {vin} V, select {select}, range {tap}",
-        *include_lines(corner),
-    ]
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    lines += [""] + source_lines(corner, code, vin, select, tap)
-    lines += [
+        "* converter model and its output edges, 1 V per MHz",
+        "NVFC vin vref12 vref03 sel_in sel_12 sel_03 range_tap t0 t1 t2 t3 t4 fmhz vfc_fitted",
+        "RLOAD fmhz 0 1Meg",
+        "aosc fmhz fout oscillator",
+        ".model oscillator d_osc(cntl_array=[0.001 4] freq_array=[1e3 4e6] duty_cycle=0.5 init_phase=0 "
+        "rise_delay=100p fall_delay=100p)",
         "",
-        "* output load",
-        "CFOUT fout 0 200f",
+        "* 40 MHz bench clock",
+        "VCLK clock_control 0 1",
+        "aclock clock_control clk clock",
+        ".model clock d_osc(cntl_array=[0 2] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180 "
+        "rise_delay=100p fall_delay=100p)",
         "",
-        "XDUT vin vref12 vref03 nb sel_in sel_12 sel_03 range t0 t1 t2 t3 t4 fout vdd 0 vfc_top",
+        "* reset release and range pin",
+        f"VRST rst_a 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 200e-12:.6g} {vdd})",
+        f"VRANGE range_a 0 {vdd * range_pin}",
+        "aadc [rst_a range_a] [rst_n range_pin] to_logic",
+        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
         "",
-        "* start on the charging ramp just above VL",
-        f".ic v(xdut.vcap)=0.32 v(xdut.xlat.q)=0 v(xdut.xlat.qb)={corner.vdd}",
+        "* calibration logic",
+        f"acal [clk rst_n range_pin fout] [{digital}] calibration",
+        f".model calibration d_cosim simulation=\"{LIBRARY}\" delay=100p",
+        f"adac [{digital}] [{analog}] from_logic",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p",
         "",
         ".control",
         "set num_threads=1",
-        "save v(fout)",
-        f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
-        f"wrdata {wave} v(fout)",
+        f"pre_osdi {osdi}",
+        f"save v(fmhz) {' '.join(f'v({name})' for name in selected)}",
+        f"tran 10n {RUN_TIME:.6g}",
+        "let done_at = -1",
+        f"meas tran done_at when v(done)={vdd / 2} rise=1",
+        "let last = length(time) - 1",
+        "echo \"cosim done_at = $&done_at\"",
+        *(line for name in selected for line in (f"let value = v({name})[last]", f"echo \"cosim {name} = $&value\"")),
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ]) + "\n"
 
 
-def report_cpu(bench: str) -> None:
-    """Print the CPU time of the ngspice runs that this bench has waited for."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{bench}: ngspice runs took {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
+def read_cosim(log, vdd: float) -> dict[str, float]:
+    values = {}
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "cosim" and words[2] == "=":
+            values[words[1]] = float(words[3])
+    needed = ["done_at", "done", "error", *(f"t{i}" for i in range(5)), *(f"offset{i}" for i in range(12))]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise SimulationError(f"the co-simulation printed no {', '.join(missing)}, see {log}")
+    return values
 
 
-def run_deck(text: str, folder: Path, name: str) -> Path:
-    """Run one deck in batch mode and check its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {deck}, see {log}")
-    for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if bad in result.stdout or bad in result.stderr:
-            raise SimulationError(f"ngspice reported '{bad}' in {log}")
-    return log
+def word(values: dict[str, float], prefix: str, bits: int, vdd: float) -> int:
+    return sum(1 << i for i in range(bits) if values[f"{prefix}{i}"] > vdd / 2)
 
 
-def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10,
-                   step: float = TIME_STEP, estimate: float | None = None, tap: int = 0) -> float:
-    """Period of the whole converter at one code, from a transient of about ten periods.
+def main() -> int:
+    corner = corner_from_environment()
+    print(f"model: block runs and fit, corner {corner.name}", flush=True)
+    failures = []
 
-    Give an estimate of the period from a run of this corner to shorten the
-    transient, which otherwise allows for the nominal gain's spread over the corners.
-    """
-    if estimate is None:
-        tstop = (periods + 1.5) * expected_period(vin, code) * 1.3
-    else:
-        tstop = (periods + 1.2) * estimate * 1.15
-    tag = f"{select}_{vin:g}_{code}_{step * 1e9:g}ns" + ("" if temp is None else f"_{temp:g}C") + ("" if tap == 0 else f"_range{tap}")
-    wave = corner.folder / f"{tag}.fout"
-    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step, tap), corner.folder, tag)
     try:
-        edges = file_edges(wave, corner.vdd / 2, "rising")
-        return period(edges, skip=1)
-    except BunvicError as problem:
-        raise SimulationError(f"{tag}: {problem}") from None
+        # Fit the model from the blocks at this corner
+        fit = fit_model(corner, report_line=lambda text: print(f"model: {text}", flush=True))
+        write_fitted(corner.folder / "vfc_fitted.model", fit, corner.name, corner.vdd, corner.temp)
+        osdi = compile_model(corner.folder)
+
+        # Predict the search's code and the offset count from the model alone
+        codes = list(range(32))
+        frequencies = evaluate(osdi, fit, [("12", 0, code, 0.0) for code in codes], corner.temp, corner.vdd,
+                               corner.folder, "model_codes")
+        predicted = search(lambda code: 1.0 / frequencies[code]).code
+        print(f"model: the fitted model predicts code {predicted} at {frequencies[predicted] * 1e-3:.2f} kHz", flush=True)
+
+        # Run the whole calibration on the model with the logic
+        print("model: calibration through d_osc and d_cosim", flush=True)
+        log = run_deck(cosim_deck(osdi, fit, corner.vdd, corner.temp, 0), corner.folder, "model_cosim")
+        values = read_cosim(log, corner.vdd)
+        trim = word(values, "t", 5, corner.vdd)
+        offset = word(values, "offset", 12, corner.vdd)
+        done = values["done"] > corner.vdd / 2
+        error = values["error"] > corner.vdd / 2
+        offset_hz = evaluate(osdi, fit, [("03", 0, trim, 0.0)], corner.temp, corner.vdd, corner.folder, "model_offset")[0]
+        expected_offset = count_from_period(1.0 / offset_hz)
+        done_us = (values["done_at"] - 118.75e-9) * 1e6 if values["done_at"] > 0 else float("nan")
+        print(f"model: DONE {'high' if done else 'low'}, ERROR {'high' if error else 'low'}, TRIM {trim}, "
+              f"OFFSET {offset} against {expected_offset} from the model", flush=True)
+
+        # Check the calibration's outcome
+        if not done or values["done_at"] <= 0:
+            failures.append("DONE never rose")
+        if error:
+            failures.append("ERROR is high")
+        if trim != predicted:
+            failures.append(f"TRIM {trim} is not the predicted code {predicted}")
+        if offset == 0 or abs(offset - expected_offset) > 1:
+            failures.append(f"OFFSET {offset} is not the model's count {expected_offset}")
+
+        # Compare the model with the transistors at nine inputs at the selected code
+        print(f"model: transistors at nine inputs, code {trim}", flush=True)
+        model_hz = evaluate(osdi, fit, [("in", 0, trim, float(vin)) for vin in INPUTS], corner.temp, corner.vdd,
+                            corner.folder, "model_points")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            periods = list(pool.map(lambda point: measure_period(corner, trim, float(point[0]), select="in",
+                                                                 periods=POINT_PERIODS, estimate=1.0 / point[1]),
+                                    zip(INPUTS, model_hz)))
+    except (SimulationError, BunvicError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    # Report the agreement
+    differences = [100.0 * (frequency * period - 1.0) for frequency, period in zip(model_hz, periods)]
+    for vin, frequency, period, difference in zip(INPUTS, model_hz, periods, differences):
+        print(f"model: {vin:.4f} V, model {frequency * 1e-3:.3f} kHz, transistors {1e-3 / period:.3f} kHz, "
+              f"{difference:+.3f}%", flush=True)
+    print(f"code = {trim}")
+    print(f"predicted_code = {predicted}")
+    print(f"offset_count = {offset}")
+    print(f"done_us = {done_us:.3f}")
+    print(f"agreement_pct = {max(abs(value) for value in differences):.4f}")
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
-def subcircuit_ports(*paths: Path) -> dict[str, list[str]]:
-    """Port lists of every subcircuit defined in the given netlists, by lower-case name."""
-    ports: dict[str, list[str]] = {}
-    for path in paths:
-        lines = path.read_text().splitlines()
-        for number, line in enumerate(lines):
-            words = line.split()
-            if len(words) < 2 or words[0].lower() != ".subckt":
-                continue
-
-            # Join continuation lines and drop parameters
-            following = number + 1
-            while following < len(lines) and lines[following].startswith("+"):
-                words += lines[following][1:].split()
-                following += 1
-            ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
-    return ports
-
-
-def instance(name: str, cell: str, nets: dict[str, str], ports: dict[str, list[str]]) -> str:
-    """One subcircuit instance with its nets given by port name.
-
-    A port that the map leaves out gets a net of its own, so a block may gain a
-    port that this bench does not use. A net named for a port that the block
-    does not have is an error.
-    """
-    if cell.lower() not in ports:
-        raise SimulationError(f"no subcircuit {cell} in the netlists")
-    names = [port.lower() for port in ports[cell.lower()]]
-    wanted = {port.lower(): net for port, net in nets.items()}
-    unknown = sorted(set(wanted) - set(names))
-    if unknown:
-        raise SimulationError(f"{cell} has no port {', '.join(unknown)}")
-    connected = [wanted.get(port, f"{name.lower()}_{port}") for port in names]
-    return f"{name} {' '.join(connected)} {cell}"
+if __name__ == "__main__":
+    status = main()
+    report_cpu("model")
+    sys.exit(status)

@@ -18,10 +18,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from vamodel import compile_model, evaluate, read_fitted  # noqa: E402
-from whole import SimulationError  # noqa: E402
+from model.card import compile_model, evaluate, read_fitted  # noqa: E402
+from bunvic.simulate import SimulationError  # noqa: E402
 from bunvic.errors import BunvicError  # noqa: E402
 from bunvic.measure import linearity  # noqa: E402
 from bunvic.search import search  # noqa: E402

@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from whole import ROOT, instance, run_deck, subcircuit_ports, SimulationError
+from bunvic.simulate import ROOT, instance, run_deck, subcircuit_ports, SimulationError
 from bunvic.model import Bank, Converter, Ramp, ramp_average
 from bunvic.search import TARGET_HZ
 

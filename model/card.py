@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from fit import measure_results, report, state_lines, whole_converter, RAMP_MIDDLE
-from whole import ROOT, run_deck, SimulationError
+from model.blocks import measure_results, report, state_lines, whole_converter, RAMP_MIDDLE
+from bunvic.simulate import ROOT, run_deck, SimulationError
 
 SOURCE = ROOT / "model" / "vfc.va"
 
