@@ -23,16 +23,14 @@ sim: core
 	signoff sim $(CONFIG) power --corner $(CORNER)
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-# Trim search at one corner, on the extracted core
-cal: core
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+# Calibration on the model with the logic, then the whole converter at the selected code on the extracted core
+cal: logic-cosim core
+	signoff sim $(CONFIG) whole --corner $(CORNER) --out build/cal/$(CORNER) -j 3
 
-# Model fit, whole calibration on the model and agreement with the transistors
-# Keep the fitted card, which the logic bench reads for its converter table.
-model: logic-cosim core
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) -j 2
-	mkdir -p model/fitted
-	cp build/model/$(CORNER)/spec/model/$(CORNER)/vfc_fitted.model model/fitted/$(CORNER).model
+# Model card fitted from block runs at one corner, kept in the run folder
+model:
+	signoff sim $(CONFIG) fit --corner $(CORNER) --out build/model/$(CORNER) -j 1
+	test -s build/model/$(CORNER)/spec/fit/$(CORNER)/vfc_fitted.model
 
 # 65-point linearity and temperature sweeps on the model, recorded in doc/sweeps whatever their outcome
 sweep-long:

@@ -6,29 +6,46 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunvic.simulate import corner_from_environment, measure_period, SimulationError, TIME_STEP, report_cpu  # noqa: E402
+from bunvic.simulate import (corner_from_environment, expected_period, measure_period, scaled_step,  # noqa: E402
+                             SimulationError, report_cpu)
 
 CODE = 16
-VIN = 1.2
+
+# Slowest input, the 720 kHz reference, fastest input
+INPUTS = (0.1, 1.2, 1.6)
+
+# Lengthen the nominal period by 5%, so that the first run holds its edges on a part up to 5% slow; code 16 runs 3% fast at tt
+ESTIMATE_MARGIN = 1.05
+
+
+def change_pct(period: float, halved: float) -> float:
+    """Change of the period when the step is halved, in percent of the finer run's period."""
+    if not (period > 0 and halved > 0):
+        raise SimulationError(f"periods {period} and {halved} cannot be compared")
+    return 100.0 * abs(period / halved - 1.0)
 
 
 def main() -> int:
     corner = corner_from_environment()
-    print(f"convergence: 1.2 V at code {CODE}, corner {corner.name}", flush=True)
+    print(f"convergence: code {CODE} at {', '.join(f'{vin:g}' for vin in INPUTS)} V, corner {corner.name}", flush=True)
 
-    # Halve the benches' step once
-    periods = {}
+    # Halve each input's own step once
+    changes = []
     try:
-        for step in (TIME_STEP, TIME_STEP / 2):
-            periods[step] = measure_period(corner, CODE, VIN, step=step)
-            print(f"convergence: step {step * 1e9:g} ns gives a period of {periods[step] * 1e9:.3f} ns", flush=True)
+        for vin in INPUTS:
+            estimate = expected_period(vin, CODE) * ESTIMATE_MARGIN
+            step = scaled_step(estimate)
+            period = measure_period(corner, CODE, vin, select="in", step=step, estimate=estimate)
+            halved = measure_period(corner, CODE, vin, select="in", step=step / 2, estimate=period)
+            changes.append(change_pct(period, halved))
+            print(f"convergence: {vin:g} V, step {step * 1e9:.3f} ns gives {period * 1e9:.3f} ns, "
+                  f"{step * 5e8:.3f} ns gives {halved * 1e9:.3f} ns, {changes[-1]:.5f}%", flush=True)
     except SimulationError as problem:
         print(f"convergence: {problem}", file=sys.stderr)
         return 1
 
-    change = 100.0 * abs(periods[TIME_STEP] / periods[TIME_STEP / 2] - 1.0)
-    print(f"step_ns = {TIME_STEP * 1e9:g}")
-    print(f"period_change_pct = {change:.5f}")
+    print(f"step_ns_720khz = {scaled_step(1.0 / 720e3) * 1e9:g}")
+    print(f"period_change_pct = {max(changes):.5f}")
     return 0
 
 

@@ -27,7 +27,8 @@ def check_deck(corner, ports, code: int, model_period: float) -> tuple[str, str]
         text = text.replace(line + "\n", f"{line.split()[0]} {net}_forced 0 0\nR{line.split()[0][1:]} {net}_forced {net} 1\n")
     text = text.replace("VCAP vcap 0 dc 0.5 ac 1\n", "VCAP vcap_forced 0 dc 0.5 ac 1\nRCAP vcap_forced vcap 1\n")
 
-    # Add the latch after every other block, so the other devices keep the mismatch bench's draws
+    # Add the latch after every other block, so the other devices keep the mismatch bench's draws.
+    # The latch's own draw is not the ramp deck's, which types it after the shared blocks.
     latch = instance("XLAT", "vfc_latch", {"ABOVE_H": "above_h", "ABOVE_L": "above_l", "CHG": "chg", "CHG_B": "chg_b",
                                            "DIS": "dis", "DIS_B": "dis_b", "FOUT": "fout", "VDD": "vdd", "VSS": "0"}, ports)
     text = text.replace("\n.control\n", f"\n{latch}\nCFOUT fout 0 200f\n.ic v(vcap)=0.32 v(xlat.q)=0 v(xlat.qb)={corner.vdd}\n\n.control\n")
@@ -70,7 +71,9 @@ def main() -> int:
         delays = (first.ramp.delay_high, first.ramp.delay_low)
         model_periods, transient_periods = {}, {}
         for code, log, wave in outcomes:
-            model = whole_converter(read_pass(read_results(log.read_text()), "sample", delays))
+            results = read_results(log.read_text())
+            results[("sample", "delay", "high")], results[("sample", "delay", "low")] = delays
+            model = whole_converter(read_pass(results, "sample"))
             model_periods[code] = model.period(code)
             transient_periods[code] = period(file_edges(wave, corner.vdd / 2, "rising"), skip=1)
     except (SimulationError, BunvicError) as problem:

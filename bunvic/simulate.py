@@ -16,6 +16,15 @@ NOMINAL_KHZ_PER_V = 600.0
 
 # Largest time step at which halving it moves the 720 kHz period less than 0.02%, from the convergence run
 TIME_STEP = 1e-9
+REFERENCE_HZ = 720e3
+
+# Truncation error tolerance of every whole-circuit transient, against ngspice's default of 7
+TRUNCATION_TOLERANCE = 1
+
+# Periods left out at the start of a transient
+SKIPPED = 1
+
+SOLVERS = ("klu", "sparse")
 
 
 class SimulationError(RuntimeError):
@@ -105,14 +114,22 @@ def source_lines(corner: Corner, code: int, vin: float, select: str, tap: int = 
 
 
 def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, wave: Path, temp: float | None,
-              step: float = TIME_STEP, tap: int = 0) -> str:
+              step: float = TIME_STEP, tap: int = 0, solver: str = "klu") -> str:
     """Type out one transient of the whole converter."""
+    if solver not in SOLVERS:
+        raise SimulationError(f"unknown solver {solver}")
     lines = [
         f"* whole converter, code {code}, input {vin} V, select {select}, range {tap}",
         *include_lines(corner),
     ]
     if temp is not None:
         lines.append(f".temp {temp}")
+    if solver == "klu":
+        lines.append(".options klu")
+
+    # Tighten the truncation error's tolerance, because the default lets the step reach a comparator's trip
+    # with too little care once the largest step passes about 1.5 ns, and the period then reads up to 0.2% short.
+    lines.append(f".options trtol={TRUNCATION_TOLERANCE}")
     lines += [""] + source_lines(corner, code, vin, select, tap)
     lines += [
         "",
@@ -157,23 +174,36 @@ def run_deck(text: str, folder: Path, name: str) -> Path:
     return log
 
 
-def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 10,
-                   step: float = TIME_STEP, estimate: float | None = None, tap: int = 0) -> float:
-    """Period of the whole converter at one code, from a transient of about ten periods.
+def scaled_step(period: float) -> float:
+    """Largest time step for a transient of this period: the convergence run's step at 720 kHz, scaled by the period."""
+    if not period > 0:
+        raise SimulationError(f"no time step for a period of {period}")
+    return TIME_STEP * period * REFERENCE_HZ
 
-    Give an estimate of the period from a run of this corner to shorten the
-    transient, which otherwise allows for the nominal gain's spread over the corners.
+
+def measure_period(corner: Corner, code: int, vin: float, select: str = "12", temp: float | None = None, periods: int = 1,
+                   step: float | None = None, estimate: float | None = None, tap: int = 0, solver: str = "klu") -> float:
+    """Mean period over the given number of periods after the first, from a transient that starts at the steady swing.
+
+    The first period is left out, because the loop's own start disturbs it.
+    Give an estimate of the period from the model of this corner to shorten
+    the transient, which otherwise allows for the nominal gain's spread over
+    the corners. Without a step, the step follows the period.
     """
     if estimate is None:
-        tstop = (periods + 1.5) * expected_period(vin, code) * 1.3
+        estimate = expected_period(vin, code)
+        tstop = (SKIPPED + periods + 1.0) * estimate * 1.3
     else:
-        tstop = (periods + 1.2) * estimate * 1.15
-    tag = f"{select}_{vin:g}_{code}_{step * 1e9:g}ns" + ("" if temp is None else f"_{temp:g}C") + ("" if tap == 0 else f"_range{tap}")
+        tstop = (SKIPPED + periods + 0.6) * estimate * 1.03
+    if step is None:
+        step = scaled_step(estimate)
+    tag = (f"{select}_{vin:g}_{code}_{step * 1e9:.4g}ns" + ("" if temp is None else f"_{temp:g}C")
+           + ("" if tap == 0 else f"_range{tap}") + ("" if solver == "klu" else f"_{solver}"))
     wave = corner.folder / f"{tag}.fout"
-    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step, tap), corner.folder, tag)
+    run_deck(deck_text(corner, code, vin, select, tstop, wave, temp, step, tap, solver), corner.folder, tag)
     try:
         edges = file_edges(wave, corner.vdd / 2, "rising")
-        return period(edges, skip=1)
+        return period(edges, skip=SKIPPED, count=periods + 1)
     except BunvicError as problem:
         raise SimulationError(f"{tag}: {problem}") from None
 

@@ -31,7 +31,7 @@ XMIRROR X D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.5
 * gain stage
 * Keep the gate small, because node X swings from the rail at every crossing and its capacitance
 * sets most of the delay. Its threshold error reaches the input divided by the first stage's gain.
-XGAIN Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of XMIRROR's W/L
+XGAIN Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XMIRROR's W/L
 XLOAD Y PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, small drain on Y
 
 * output inverter

@@ -9,7 +9,7 @@ XTAIL2 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=
 XTAIL3 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
 XTAIL4 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
 XTAIL5 TAILC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XTAIL1
-XTC TAIL PCAS TAILC VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L = 20, Vdsat near 0.1 V
+XTC TAIL PCAS TAILC VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L = 20, Vdsat near 0.13 V at tt
 
 * input pair
 * 800 um2 each for 0.39 mV of threshold sigma, so the pair takes 0.55 mV of the 0.8 mV offset budget.
@@ -18,7 +18,7 @@ XM1 FOLD1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.
 XM2 FOLD2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 
 * fold sinks, 7.5 uA each
-* Three NB units each, 120 um2 at 0.2 V of overdrive, so each refers about half its threshold error to the input.
+* Three NB units each, 120 um2 at 0.23 V of overdrive, so each refers about three quarters of its threshold error to the input.
 XSA1 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three NB units, 7.5 uA
 XSA2 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSA1
 XSA3 FOLD1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSA1
@@ -33,11 +33,11 @@ XC2 STAGE1 NCAS FOLD2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * PMOS mirror load
 * Use long devices alone, without cascodes. Their output resistance already gives the first stage
 * about 60 dB.
-XL1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.25 V of overdrive keeps its offset share near 0.25 mV, and its small gate keeps the mirror pole near 6 MHz
+XL1 X1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.35 V of overdrive keeps its offset share near 0.25 mV, and its small gate keeps the mirror pole near 6 MHz
 XL2 STAGE1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XL1
 
 * second stage, 7.5 uA
-XP2 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short for gm, so the second pole stays past 10 MHz, and its Vsg leaves XL2 0.1 V past Vdsat
+XP2 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short for gm, so the second pole stays past 10 MHz, and its Vsg leaves XL2 0.39 V past Vdsat at tt
 XN21 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three NB units, 7.5 uA
 XN22 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XN21
 XN23 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XN21

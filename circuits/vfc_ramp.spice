@@ -48,37 +48,38 @@ XSDD DUMPN DIS_B SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 * sink dump
 * A diode from VDD keeps the sink saturated while it is steered away.
-XPDN DUMPN DUMPN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the sink's dump near 1.1 V
+XPDN DUMPN DUMPN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the sink's drain at 0.93 to 1.06 V at tt while it is steered away
 
 * charge steering
 * The switches work as followers, not as closed switches. With its gate at 0 V the on
-* switch holds ICH one Vsg above ground, about 0.5 to 0.9 V, whatever VCAP is, so ICH
-* steps by hundreds of mV at each edge and injects charge into VCAP.
+* switch holds ICH one Vsg above ground, 0.51 to 0.67 V at tt with VCAP at 0.3 V, and
+* ICH rides up with VCAP only near the top of the ramp. ICH steps by up to 150 mV at
+* each edge at tt and injects charge into VCAP.
 XSCC VCAP CHG_B ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while charging
 XSCD DUMPP CHG ICH VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on while discharging
 
 * source dump
 * A diode near mid-ramp keeps the source's cascode saturated while it is steered away.
-XNDP DUMPP DUMPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the source's dump near 0.6 V
+XNDP DUMPP DUMPP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the source's dump at 0.60 to 0.75 V at tt
 
 * timing capacitor
 * 16 units of cap_mim_m3_1, about 1.5 pF each, for a common-centroid array
-* 23.9 pF in all centres the untrimmed spread of the kit's corners, loop delay and extracted core included, on the trim
-XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
-XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.50 pF
+* 23.8 pF in all centres the untrimmed spread of the kit's corners, loop delay and extracted core included, on the trim
+XC0 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC1 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC2 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC3 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC4 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC5 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC6 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC7 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC8 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC9 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC10 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC11 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC12 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC13 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC14 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
+XC15 VCAP VSS sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1 $ 1.49 pF
 
 .ends vfc_ramp

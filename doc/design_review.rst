@@ -16,7 +16,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - The trim barely reaches the kit's corners. Centred on K = 1, ss_cold needs K = 1.29 and ends at 699 kHz.
      - high
      - The timing capacitor is 24.9 pF, which centres the untrimmed spread, loop delay included, on K = 0.968. The ladder's outer segments are res_generic_pd 5 um wide.
-     - trim bench at every corner prints the code and err_untrimmed_pct
+     - whole bench at every corner prints the code and err_untrimmed_pct
    * - R2
      - Comparator L's first stage tops out below a plain inverter's trip at ff_hot, so the oscillator stops.
      - high
@@ -40,13 +40,13 @@ The converter's plan was reviewed before design work by reading and hand calcula
    * - R6
      - Linearity judged at code 16 is not the calibrated part's.
      - medium
-     - The linearity bench runs the search first and converts the nine inputs at the selected code.
-     - linearity bench prints its code
+     - The whole bench runs the search first and converts the nine inputs at the selected code.
+     - whole bench prints its code
    * - R7
      - Comparator offsets on opposite inputs add to the ramp swing and drift it.
      - medium
      - VCAP drives the same input of both comparators, and comparator L's output is inverted in the latch.
-     - comparator bench thresholds at -20, 27 and 105 C, drift bench
+     - comparator bench thresholds at -20, 27 and 105 C, whole bench's drift points
    * - R8
      - A slow or stuck oscillator gives no DONE, or a wrapped offset.
      - medium
@@ -55,7 +55,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
    * - R9
      - CI too long on two cores.
      - medium
-     - Every whole-circuit transient starts from an initial condition at the steady swing and runs about ten periods. The linearity, range and model points run two periods and measure the second.
+     - Every whole-circuit transient starts from an initial condition at the steady swing and measures the period after the first, with its step scaled by the period. One whole bench a corner makes every whole-circuit figure (V1).
      - CPU time of each bench in doc/design_notes.md
    * - R10
      - Comparing counts with 444 sets the target 0.1% high.
@@ -70,8 +70,8 @@ The converter's plan was reviewed before design work by reading and hand calcula
    * - C2
      - The DONE time row passes when calibration has failed, because DONE also rises with ERROR.
      - medium
-     - The model bench must fail unless DONE rises with ERROR low, OFFSET stored and TRIM equal to the code expected from the fitted model.
-     - model bench at every corner
+     - The whole bench must fail unless DONE rises with ERROR low, OFFSET stored and TRIM equal to the code expected from the fitted model.
+     - whole bench at every corner
    * - C3
      - DONE rose as soon as VIN was selected, before the converter settled on it.
      - medium
@@ -81,7 +81,7 @@ The converter's plan was reviewed before design work by reading and hand calcula
      - The plan let Rs be built without res_generic_po.
      - medium
      - Rs holds 10% res_generic_po, and its share is never below 5%.
-     - circuits/vfc_rs.spice, drift bench
+     - circuits/vfc_rs.spice, whole bench's drift points, fit bench's tc_balance row
 
 Review of the first circuit
 ---------------------------
@@ -189,7 +189,7 @@ Review of the revised plan
      - A 1 mV comparator is 12 ns slower.
      - high
      - The comparators' tails were raised until the delay is back within 13 ns. The thresholds' sigma of 4.2 to 4.4 mV in the sign-off's mismatch samples still misses the 1.5 mV budget, which is listed in signoff/pending.
-     - comparator bench and comparator_delay row, linearity bench, power bench
+     - comparator bench and comparator_delay row, whole bench's linearity, power bench
    * - P3
      - A 44.75-unit base leg cannot be built of whole units.
      - medium
@@ -198,10 +198,110 @@ Review of the revised plan
    * - P4
      - CI time grows with separate units and smaller steps.
      - high
-     - The trim, linearity and drift benches search on the transfer model fitted at their corner and simulate only its code and neighbours on transistors, side by side.
+     - The whole bench searches on the model fitted at its corner and simulates only its code and neighbours at 1.2 V on transistors, with the other points, side by side.
      - bench CPU times in doc/design_notes.md
    * - P5
      - 451 counts raised ERROR.
      - low
      - ERROR only when abs(9 count - 4000) is over 59, so 438 to 451 counts pass.
      - logic/tb_vfc_cal.sv at 437, 438, 451 and 452 counts
+
+Review of the built converter
+-----------------------------
+
+The converter as built was reviewed on the landed revision by reading its netlists, benches, logic and model and by short runs of its own. Cases V1 to V12 are its findings, and W1 to W5 came from the review of the second phase's plan. A case marked open names the reason and the row or pending entry that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sign-off took about 430 CPU minutes, so it cannot land on two cores within CI's time.
+     - high
+     - One whole bench a corner replaces trim, linearity, model, range and drift. Each transient's step follows its period with trtol = 1, transients use KLU, and the planted model fault aims at the short fit bench.
+     - the timed two-core run and the CPU table in doc/design_notes.md; signoff-run-time in signoff/pending until it lands within its aim
+   * - V2
+     - The loop delay of 15.5 to 18.9 ns per crossing is longer than its 13 ns budget.
+     - high
+     - Open. Compensation by a resistor in series with the timing capacitor is the next design step.
+     - linearity_stretch row, printed and unmet
+   * - V3
+     - No bench settles the converter after the logic's select changes.
+     - high
+     - Open. The settling bench is not built yet.
+     - mirror-settling in signoff/pending
+   * - V4
+     - Start-up passes only on a fast supply ramp.
+     - high
+     - Open. The startup bench still ramps the supply in 2 us only.
+     - startup row at 2 us
+   * - V5
+     - Reset release is not synchronized.
+     - high
+     - Open. The logic has no reset synchronizer yet.
+     - logic bench's reset test, which releases reset at one phase
+   * - V6
+     - The mismatch rows judge the transfer model, not the transistors, and count samples that the logic would flag.
+     - medium
+     - Each sample is corrected by the corner's difference between the transfer model and the transistors at 1.2 V, typed in from the whole bench's run, and a sample whose count the logic flags as ERROR fails its own row.
+     - mismatch bench, tests/test_mismatch.py
+   * - V7
+     - A mismatch sample's loop delays stayed nominal, and the bias block was drawn anew in each deck.
+     - medium
+     - Every deck of one sample takes the same draw, the loop delays included, and the bench checks it.
+     - mismatch bench, tests/test_mismatch.py
+   * - V8
+     - The logic bench read model cards that a make target had copied from a model run.
+     - medium
+     - The cards are typed into the logic bench with the run that made them, and model/fitted is gone.
+     - logic bench
+   * - V9
+     - The benches' arithmetic had no tests.
+     - medium
+     - Known-answer cases for each sum and fit, with unequal values in both orders and garbled inputs. The flow bench lists antenna violations beside its count.
+     - tests/test_mismatch.py, tests/test_card.py, tests/test_whole.py, tests/test_step.py, tests/test_flow.py
+   * - V10
+     - Comments stated values that the netlists contradict.
+     - low
+     - Each comment that states a value was checked against an operating point at tt and corrected where it was wrong. No size changed.
+     - circuits/vfc_bias.spice, vfc_comp.spice, vfc_mux.spice, vfc_ota.spice and vfc_ramp.spice
+   * - V11
+     - The comparators draw 58 uA of the converter's current.
+     - medium
+     - Open. Offset cancellation, which lets the comparators shrink, is not built yet.
+     - comparator-offset in signoff/pending
+   * - V12
+     - Supply is judged only by an .ac ratio.
+     - medium
+     - Open. The DC line and ripple benches are not built yet.
+     - supply_rejection in signoff/pending
+   * - W1
+     - The sign-off budget was short, and a model fault on the drift figure reran the whole circuit at every corner.
+     - high
+     - The benches are cut to the budget table, and the planted model fault moves the fit bench's tc_balance figure.
+     - fault-circuit-model against the tc_balance row, CPU table in doc/design_notes.md
+   * - W2
+     - Chopping trades the comparators' offset for period alternation.
+     - high
+     - Open. Auto-zero is the chosen cancellation and is not built yet.
+     - comparator-offset in signoff/pending
+   * - W3
+     - The supply rows first proposed were far beyond the circuit.
+     - high
+     - Open. The supply rows on the frequency are not built yet.
+     - supply_rejection in signoff/pending
+   * - W4
+     - Rd times C follows the resistor and capacitor corners while the delay does not.
+     - medium
+     - Open. Rd is not built yet.
+     - linearity_stretch row, printed and unmet
+   * - W5
+     - Some settling cases could never occur.
+     - medium
+     - Open. The settling bench is not built yet, and its cases are range 1 at 0.05 and 0.8 V and the code steps that the search makes.
+     - mirror-settling in signoff/pending

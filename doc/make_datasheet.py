@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.card import compile_model, evaluate, read_fitted  # noqa: E402
+from model.card import compile_model, evaluate, read_fitted, Fit  # noqa: E402
 from bunvic.simulate import SimulationError  # noqa: E402
 from bunvic.errors import BunvicError  # noqa: E402
 from bunvic.measure import linearity  # noqa: E402
@@ -36,7 +36,9 @@ CURVE_FILE = "supply_rejection.txt"
 DATASHEET = DOC / "datasheet.md"
 SUPPLY_PICTURE = "datasheet_supply_rejection.png"
 LAYOUT_PICTURE = "vfc_vic_core.png"
-FITTED = ROOT / "model" / "fitted"
+WHOLE_BENCH = "whole"
+FITTED_CARD = "vfc_fitted.model"
+BENCH_LOG = "command.log"
 MODEL_FOLDER = ROOT / "build" / "datasheet_model"
 CURVE_POINTS = 31
 RANGE_INPUTS = {0: (0.1, 1.6), 1: (0.05, 0.8)}
@@ -48,10 +50,15 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # Benches whose figures do not come straight from transistors
 VIEW_BY_BENCH = {
     "mismatch": "schematic through the transfer model",
-    "model": "model, the agreement against the extracted core",
     "logic": "logic in Icarus",
     "power": "extracted, with the logic's OpenSTA estimate",
     "flow": "routed logic",
+}
+
+# Figures of a transistor bench that come from the model
+VIEW_BY_FIGURE = {
+    "whole.done_us": "model",
+    "whole.agreement_pct": "model and extracted",
 }
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -190,6 +197,11 @@ def bench_views(config: dict) -> dict[str, str]:
         else:
             holds_core = CORE in bench.get("cell", [])
         views[name] = "extracted" if holds_core and CORE in drawn else "schematic"
+
+    # Name the view of each figure that differs from its bench's
+    for figure, view in VIEW_BY_FIGURE.items():
+        if figure.split(".")[0] in views:
+            views[figure] = view
     return views
 
 
@@ -242,6 +254,27 @@ def run_identity(values_path: Path) -> str:
     if built:
         sentence += f" Its build products ({', '.join(built)}) were not compared, because each build makes them anew."
     return sentence
+
+
+def read_figures(path: Path) -> dict[str, list[float]]:
+    """Every figure that a bench's log prints, in the order printed. A missing log or a figure that does not parse fails."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist; the sign-off run left no log of that bench")
+    figures: dict[str, list[float]] = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: '{line}' does not parse") from None
+            figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def whole_folder(runs: Path, corner: str) -> Path:
+    """The whole bench's run folder at one corner, beside values.csv in a sign-off run."""
+    return runs / WHOLE_BENCH / corner
 
 
 def make_runs(corner: str) -> tuple[dict[str, float], Path]:
@@ -313,20 +346,40 @@ class ModelCurves:
     drift_pct: np.ndarray
 
 
-def model_curves(corners: list[Corner]) -> list[ModelCurves]:
-    """Evaluate the compiled model with each corner's fitted card from model/fitted."""
+def fitted_cards(corners: list[Corner], runs: Path) -> list[tuple[Path, str, float, float, Fit]]:
+    """The card that the whole bench fitted at each corner of the sign-off run. A missing or foreign card fails."""
+    cards = []
+    for corner in corners:
+        card = whole_folder(runs, corner.name) / FITTED_CARD
+        if not card.is_file():
+            raise DatasheetError(f"{card} is missing; the sign-off run left no fitted card at {corner.name}")
+        try:
+            name, vdd, temp, fit = read_fitted(card)
+        except SimulationError as problem:
+            raise DatasheetError(str(problem)) from None
+        if name != corner.name:
+            raise DatasheetError(f"{card} belongs to corner {name}")
+        cards.append((card, name, vdd, temp, fit))
+    return cards
+
+
+def shown_path(path: Path) -> str:
+    """A path relative to the project's root where it lies inside it."""
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def model_curves(corners: list[Corner], runs: Path) -> list[ModelCurves]:
+    """Evaluate the compiled model with each corner's fitted card from the sign-off run."""
+    cards = fitted_cards(corners, runs)
     try:
         print("make_datasheet: compiling the Verilog-A model", flush=True)
         osdi = compile_model(MODEL_FOLDER)
         result = []
-        for corner in corners:
-            card = FITTED / f"{corner.name}.model"
-            if not card.is_file():
-                raise DatasheetError(f"{card} is missing; run make model CORNER={corner.name}")
-            name, vdd, temp, fit = read_fitted(card)
-            if name != corner.name:
-                raise DatasheetError(f"{card} belongs to corner {name}")
-            print(f"make_datasheet: model curves at {name}", flush=True)
+        for card, name, vdd, temp, fit in cards:
+            print(f"make_datasheet: model curves at {name} from {card}", flush=True)
 
             # Select the code at the corner, and the code trimmed at 27 C
             codes = range(32)
@@ -349,7 +402,7 @@ def model_curves(corners: list[Corner]) -> list[ModelCurves]:
             drift_hz = np.array(evaluate(osdi, fit, [("12", 0, trim_code, 0.0, float(t)) for t in DRIFT_TEMPS], temp, vdd,
                                          MODEL_FOLDER, f"{name}_drift"))
             drift = 100.0 * (drift_hz / trim_hz[trim_code] - 1.0)
-            result.append(ModelCurves(name, card.relative_to(ROOT).as_posix(), code, trim_code, inputs, transfer, deviation,
+            result.append(ModelCurves(name, shown_path(card), code, trim_code, inputs, transfer, deviation,
                                       err_max, gain, np.array(code_hz), drift))
         return result
     except (SimulationError, BunvicError) as problem:
@@ -471,13 +524,13 @@ def results_table(rows: list[Row], corners: list[Corner], values: list[Value], v
     for row in rows:
         about = (row.about[0].upper() + row.about[1:] + (" (stretch)" if row.stretch else "")).replace("|", "\\|")
         cells = [cell_text(row, name, values) for name in names]
-        view = views.get(row.bench, "no bench")
+        view = views.get(row.figure, views.get(row.bench, "no bench"))
         lines.append(f"| {about} | {limit_text(row)} | {row.unit} | " + " | ".join(cells) + f" | {row.bench} | {view} |")
     return lines
 
 
-def calibration_timing(corners: list[Corner], values: list[Value]) -> list[str]:
-    """Estimated time from reset release to DONE at each corner, from the trim bench's frequencies."""
+def calibration_timing(corners: list[Corner], whole: dict[str, dict[str, list[float]]]) -> list[str]:
+    """Estimated time from reset release to DONE at each corner, from the whole bench's frequencies at 1.2 V."""
     lines = [
         "| Phase | " + " | ".join(corner.name for corner in corners) + " |",
         "|---|" + "---|" * len(corners),
@@ -485,14 +538,15 @@ def calibration_timing(corners: list[Corner], values: list[Value]) -> list[str]:
     phases = {"settle on VREF12": [], "first step at code 16": [], "five more steps": [], "settle and count at VREF03": [],
               "settle on VIN": [], "total": []}
     for corner in corners:
-        trimmed = [value.value for value in values if value.row == "f_1v2" and value.corner == corner.name]
-        untrimmed = [value.value for value in values if value.row == "f_untrimmed_error" and value.corner == corner.name]
+        figures = whole.get(corner.name, {})
+        trimmed = figures.get("f_1v2_khz", [])
+        untrimmed = figures.get("f_untrimmed_khz", [])
         if not trimmed or not untrimmed:
             for times in phases.values():
                 times.append("not measured")
             continue
         trimmed_hz = trimmed[0] * 1e3
-        untrimmed_hz = 720e3 * (1 + untrimmed[0] / 100)
+        untrimmed_hz = untrimmed[0] * 1e3
         times = [5.0, 9 / untrimmed_hz * 1e6, 5 * 9 / min(trimmed_hz, untrimmed_hz) * 1e6, 5.0 + 9 / (trimmed_hz / 4) * 1e6, 5.0]
         for name, time in zip(phases, times + [sum(times)]):
             phases[name].append(f"{time:.1f} us")
@@ -502,7 +556,7 @@ def calibration_timing(corners: list[Corner], values: list[Value]) -> list[str]:
 
 
 def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], curve_picture: str | None,
-                    curves: list[ModelCurves]) -> None:
+                    curves: list[ModelCurves], whole: dict[str, dict[str, list[float]]]) -> None:
     config = read_config(CONFIG)
     corners = corners_of(config)
     rows = rows_of(config, corners)
@@ -568,16 +622,16 @@ def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], c
         "",
         "After reset the logic samples RANGE, selects VREF12 in range 0, sets code 16 and waits 5 us. Each search step applies a code on one FOUT edge and counts CLK over the eight periods that begin at the next edge. Five binary steps are followed by one step at the other code that brackets the target, and the code whose count is nearer 444.4 counts (720 kHz) is kept. The logic then selects VREF03 in the sampled range, waits 5 us, stores the eight-period count as OFFSET, selects VIN, waits 5 us, raises DONE and stops its own clock.",
         "",
-        "The times below are estimates for range 0 from the trim bench's frequencies at code 16 and at the selected code. Each step takes nine periods, and the five later steps are taken at the slower of the two frequencies. The offset count takes nine periods at a quarter of the trimmed 1.2 V frequency, and half that time in range 1.",
+        "The times below are estimates for range 0 from the whole bench's frequencies at 1.2 V, f_untrimmed_khz at code 16 and f_1v2_khz at the selected code. Each step takes nine periods, and the five later steps are taken at the slower of the two frequencies. The offset count takes nine periods at a quarter of the trimmed 1.2 V frequency, and half that time in range 1.",
         "",
-        *calibration_timing(corners, values),
+        *calibration_timing(corners, whole),
         "",
     ]
 
     # DONE from the model, where it has run
     done = [value for value in values if value.row == "done_time"]
     if done:
-        text += [f"On the Verilog-A model with the logic, DONE rises {max(v.value for v in done):.1f} us after reset release at worst (model bench).", ""]
+        text += [f"On the Verilog-A model with the logic, DONE rises {max(v.value for v in done):.1f} us after reset release at worst (whole bench).", ""]
     else:
         text += ["DONE on the Verilog-A model with the logic is not in this run's figures.", ""]
 
@@ -631,7 +685,7 @@ def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], c
     text += [
         "## Curves from the model",
         "",
-        f"The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that make model fitted at each corner from block runs on transistors. They are the model's, not the transistors'. The model bench holds the model within {agreement} of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select. The model's loop delay is one fixed term, so the model bows the transfer more than the transistors do, and its linearity over 31 points reads higher than the linearity bench's nine points on transistors (design notes, section Verilog-A model against the transistors).",
+        f"The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that the whole bench fitted at each corner of the sign-off run from block runs on transistors. They are the model's, not the transistors'. The whole bench holds the model within {agreement} of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select. The model's loop delay is one fixed term, so the model bows the transfer more than the transistors do, and its linearity over 31 points reads higher than the whole bench's nine points on transistors (design notes, section Verilog-A model against the transistors).",
         "",
         *model_table(curves),
         "",
@@ -656,12 +710,20 @@ def main() -> int:
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a sign-off's values.csv.")
     parser.add_argument("values", type=Path, help="spec/values.csv of a sign-off run")
     parser.add_argument("--corner", default="tt", help="corner of the datasheet's own runs")
+    parser.add_argument("--runs", type=Path, help="folder of the sign-off's bench runs, by default the one that holds values.csv")
     arguments = parser.parse_args()
+    runs = arguments.runs if arguments.runs is not None else arguments.values.parent
 
     try:
         # Check the sign-off's figures before any run
         print(f"make_datasheet: reading {arguments.values}", flush=True)
         read_values(arguments.values)
+
+        # Read the whole bench's figures and cards at every corner before any run
+        corners = corners_of(read_config(CONFIG))
+        print(f"make_datasheet: reading the whole bench's runs in {runs}", flush=True)
+        whole = {corner.name: read_figures(whole_folder(runs, corner.name) / BENCH_LOG) for corner in corners}
+        fitted_cards(corners, runs)
 
         # Run and plot
         figures, curve_path = make_runs(arguments.corner)
@@ -676,11 +738,11 @@ def main() -> int:
         figures["lowest_hz"] = float(curve[0, 0])
         plot_supply_rejection(curve, arguments.corner, DOC / SUPPLY_PICTURE)
 
-        # Evaluate the model at every corner
-        curves = model_curves(corners_of(read_config(CONFIG)))
+        # Evaluate the whole bench's card at every corner
+        curves = model_curves(corners, runs)
 
         # Write
-        write_datasheet(arguments.values, arguments.corner, figures, SUPPLY_PICTURE, curves)
+        write_datasheet(arguments.values, arguments.corner, figures, SUPPLY_PICTURE, curves, whole)
     except DatasheetError as problem:
         print(f"make_datasheet: {problem}", file=sys.stderr)
         return 1

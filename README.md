@@ -12,7 +12,7 @@ A multiplexer selects the node under test or one of the two references, and a re
  VREF03 ┘   ▲                                         │ I = VA/Rs
             │ select                           [trimmed mirror K] ◄── TRIM[4:0]
             │                                         │ K·I up, K·I down
-            │                              [steering switches]──VCAP──[23.9 pF]
+            │                              [steering switches]──VCAP──[23.8 pF]
  VREF12──[ladder]── 0.7 V, 0.3 V ──[comparator H]──[RS latch]── FOUT
                                    [comparator L]──┘     │
  CLK, RST_N ──────────────[calibration logic]◄───────────┘──► select, TRIM, DONE
@@ -74,9 +74,11 @@ With RANGE high at reset release, the converter reads the node at twice the gain
 
 model/vfc.va is the converter's transfer in Verilog-A, compiled by OpenVAF. It gives the frequency as a voltage (1 V per MHz) from the selected input, the range tap, the trim code and the temperature. The current into the mirror is i = g·a·v + i_off, each bank multiplies it by its ratio at the code, and the period is the swing over each bank's current on its capacitance plus the loop delay at each threshold, as in bunvic/model.py. Every term carries first and second order temperature coefficients about 27 C.
 
-The model bench (benches/model.py) fits the card at its corner from the blocks alone. It solves static operating points of the amplifier, follower, Rs, mirror and ramp, finds the trip points and the loop delay on a ramp at the 720 kHz slope, and repeats both at -20, 27 and 105 C. An XSPICE d_osc turns the model's voltage into FOUT edges, and d_cosim runs the Verilated vfc_cal on them from reset release to DONE. The bench fails unless DONE rises with ERROR low, TRIM equal to the code that the model's own search predicts and OFFSET within one count of the model's count at 0.3 V. It then simulates the whole circuit with the extracted core at the nine linearity inputs at that code, two periods each, and prints the largest difference as agreement_pct.
+The whole bench (benches/whole.py) makes every whole-circuit figure at its corner from one set of runs. It fits the card from the blocks alone (model/blocks.py and model/card.py). It solves static operating points of the amplifier, follower, Rs, mirror and ramp, finds the trip points and the loop delay on a ramp at the 720 kHz slope, and repeats both at -20, 27 and 105 C. An XSPICE d_osc turns the model's voltage into FOUT edges, and d_cosim runs the Verilated vfc_cal on them from reset release to DONE. The bench fails unless DONE rises with ERROR low, TRIM equal to the code that the model's own search predicts and OFFSET within one count of the model's count at 0.3 V. It then simulates the whole circuit with the extracted core at that code: 1.2 V at the code and its two neighbours, code 16 for the error before trim, nine inputs in each range, and 1.2 V at -20, 27 and 105 C with the code that the model selects at 27 C. From these it prints the frequency at 1.2 V, the code that the transistors' own counts put nearest the target beside the model's, linearity of both ranges, the gain ratio, drift, and the model's largest difference from the transistors at the nine inputs (agreement_pct).
 
-`make model CORNER=...` runs the bench and keeps the fitted card in model/fitted, which the logic bench reads to write its converter table at every corner. Those cards are generated files. `make sweep-long CORNER=...` records 65-point sweeps of both ranges and a 65-point temperature sweep at 1.2 V on the model in doc/sweeps, misses included. At tt the model reads 1.07% of span over 65 points in both ranges, against 0.79% for the transistors at nine points, because the model's fixed loop delay bows the transfer more than the transistors do (doc/design_notes.md).
+Each transient starts at the steady swing and measures the period after the first. Its largest step is 1 ns at 720 kHz, scaled by the period that the model gives, with the truncation error tolerance at 1 and the KLU solver (doc/design_notes.md, Time step scaled by the period). The fit bench (benches/fit.py) runs the block fit alone and prints its temperature terms, and its tc_balance row holds the first-order temperature term of the ideal frequency within 100 ppm/K.
+
+`make model CORNER=...` runs the fit bench and leaves the fitted card in build/model. The logic bench writes its converter table from cards typed into it, each with the run that made it. `make sweep-long CORNER=...` records 65-point sweeps of both ranges and a 65-point temperature sweep at 1.2 V on the model in doc/sweeps, misses included. At tt the model reads 1.07% of span over 65 points in both ranges, against 0.79% for the transistors at nine points, because the model's fixed loop delay bows the transfer more than the transistors do (doc/design_notes.md).
 
 ## Logic flow
 
@@ -141,19 +143,19 @@ make setup
 make all cal CORNER=tt
 ```
 
-`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic, the logic's flow and the pytest cases (`make test` runs the benches and the pytest cases without the flow), and `make cal` draws the core and runs the trim bench on the extracted core at the corner that you name. The test command alone is `make test`.
+`make setup` installs the Python packages that the measurements import. `make all` builds the logic's co-simulation libraries, runs the Icarus benches of the logic, the logic's flow and the pytest cases (`make test` runs the benches and the pytest cases without the flow), and `make cal` draws the core and runs the whole bench at the corner that you name: the calibration on the model with the logic, then the whole converter on the extracted core at the selected code. The test command alone is `make test`.
 
 | Target | Does |
 |---|---|
 | sim | power bench (the whole converter and the routed logic's share) and start-up bench at CORNER |
-| cal | the trim search on the whole converter at CORNER |
+| cal | the whole bench at CORNER: calibration on the model with the logic, then the whole converter at the selected code |
 | crossings | margin, trim step, comparator and loop benches at the seven crossings of the corners, outside CI |
 | mismatch-check | the transfer model against whole-circuit transients of three mismatch samples at tt, outside CI |
 | logic | the co-simulation libraries, the logic's Icarus benches and the flow |
 | test | the logic's Icarus benches and the pytest cases |
 | core | the drawn core's layout and its picture, see doc/vfc_vic_core.md |
 | signoff | every check of signoff/bunvic.toml at every corner |
-| model | the model bench at CORNER, keeping the fitted card in model/fitted |
+| model | the fit bench at CORNER, leaving the fitted card in build/model |
 | sweep-long | 65-point linearity and temperature sweeps on the model at CORNER, recorded in doc/sweeps |
 | datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER and the model's curves at every corner |
 

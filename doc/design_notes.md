@@ -636,3 +636,63 @@ The range, linearity and model benches each simulate nine inputs of the whole ci
 In that run's linearity and range waveforms at tt, every period after the first agreed with the last within 0.001% at all twelve inputs, because each transient starts at the steady swing. The linearity and range benches therefore measure two periods, as the model bench does, instead of three, which shortens each point's transient by about a quarter. Separate runs at tt (`signoff sim signoff/bunvic.toml linearity --corner tt` and `range --corner tt`, side by side) gave the same figures to the printed digits, 0.7888% and 0.8113% of span and a ratio of 1.99953, and took 1321 s and 1693 s of CPU. The selection of the code on transistors, three transients of ten periods at 1.2 V, is not shortened.
 
 The .ci/run on a clean clone of the revision with two periods (d9bb628) took 65 minutes. Its spec check of signoff/bunvic.toml took 3334 s against 3660 s before, its planted faults 434 s and signoff/vfc_vic_core.toml about 94 s. The linearity bench took 1738, 1738 and 1573 s of CPU and the range bench 1626, 1612 and 1548 s at tt, ss_cold and ff_hot. Every figure of the two benches moved by at most one in the last printed digit (linearity 0.7892% at ss_cold against 0.7891%, range 1 linearity 0.8017% at ff_hot against 0.8018%). The two sign-offs still take more than twice the 30-minute aim, so the aim stays open.
+
+## Time step scaled by the period
+
+The whole bench scales each transient's largest step by its period, from the 1 ns that converged at 720 kHz, so that a slow input costs no more steps per period than 720 kHz. With ngspice's default truncation error tolerance (trtol = 7) this read the period short as soon as the step passed about 1.5 ns. At 0.6625 V in range 0 (405 kHz, tt, code 14, extracted core, one period after the first) the frequency came out as in the table, against 404.978 kHz at a fixed 1 ns. A convergence run at 0.1 V that selected VREF12 by mistake, so that its 11.8 ns step fell on a 741 kHz period, read 1321.0 ns against 1332.7 ns at half the step.
+
+| Largest step | trtol | Frequency | Against 1 ns |
+|---|---|---|---|
+| 0.5 ns | 7 | 404.979 kHz | +0.0003% |
+| 1.0 ns, Sparse 1.3, two periods | 7 | 404.978 kHz | reference |
+| 1.0 ns | 7 | 404.978 kHz | +0.0001% |
+| 1.3 ns | 7 | 404.980 kHz | +0.0006% |
+| 1.78 ns, Sparse 1.3 | 7 | 405.737 kHz | +0.19% |
+| 1.78 ns, scaled | 7 | 405.885 kHz | +0.22% |
+| 1.78 ns | 1 | 404.974 kHz | -0.001% |
+| 3.0 ns | 1 | 404.974 kHz | -0.001% |
+| 1.78 ns, Gear integration | 7 | 405.011 kHz | +0.008% |
+
+The error does not scale with the step over the period, as was assumed, but jumps once the step lets a comparator's trip fall inside one step that the default tolerance accepts. Every whole-circuit transient now sets trtol = 1, which cuts the step near each trip and leaves the ramps at the scaled step, at no extra cost (51 s against 55 s for the same run). The convergence bench halves each input's own step at 0.1, 1.2 and 1.6 V at code 16 (`signoff sim signoff/bunvic.toml convergence --corner tt`, extracted core): the periods moved by 0.00015%, 0.00074% and 0.00076%, against the 0.02% of the time_step row.
+
+At the slowest input an output edge can still fall between two coarse points, where the edge is read by interpolation. One of four runs at 0.1 V gave one period 9 ns (0.06%) short, while its other period and the same period of the other three runs agreed within 0.0002%. That is 0.004% of span at 0.1 V, under the resolution that the linearity and agreement rows need.
+
+## KLU in the transients
+
+Every whole-circuit transient of the benches written in Python now uses `.options klu`, and no .noise run does. Comparison runs at tt, code 14, on the extracted core (one period after the first, scaled step, trtol = 1) gave these frequencies.
+
+| Input | KLU | Sparse 1.3 | Difference |
+|---|---|---|---|
+| 0.6625 V, 1 ns, trtol 7 | 404.9782 kHz (one period), 404.9770 kHz (two) | 404.9779 kHz (two periods) | under 0.0003% |
+| 0.1 V, first edge to second | 62.9279 kHz | 62.9279 kHz | under 0.0001% |
+| 0.1 V, second edge to third, as the benches measure | 62.9647 kHz | 62.9279 kHz | 0.058% |
+| 1.6 V | 946.0747 kHz | 946.0742 kHz | 0.00005% |
+
+At 0.1 V the KLU run's second period was the one read 9 ns short (see above). Its first period agrees with the Sparse run's, and the whole bench's own KLU run at the same point read 62.928 kHz, so the difference is the edge's interpolation and not the solver.
+
+## One whole-circuit bench a corner
+
+The trim, linearity, range, drift and model benches each repeated the search on transistors or the same nine inputs, and together took about 60% of the sign-off's CPU. The whole bench replaces them. At its corner it fits the model card from block runs, runs the search on the model with the logic through d_cosim, and then runs one set of transients on the extracted core at the code that the logic selects: 1.2 V at that code and its neighbours, code 16, the nine inputs of each range, and 1.2 V at 27, -20 and 105 C with the code that the model selects at 27 C. Each transient measures the period after the first, which in the earlier benches' waveforms agreed with every later one within 0.001%.
+
+The table compares its figures with those that the five benches printed in the clean-clone sign-off of revision d9bb628. The whole bench's figures come from one `signoff sim signoff/bunvic.toml whole --corner C -j 3` run at each corner (extracted core for the transistors, model for done_us).
+
+| Figure | tt, before | tt, whole | ss_cold, before | ss_cold, whole | ff_hot, before | ff_hot, whole |
+|---|---|---|---|---|---|---|
+| code selected (logic on the model) | 14 | 14 | 30 | 30 | 0 | 0 |
+| f at 1.2 V, selected code | 718.19 kHz | 718.174 kHz | 722.38 kHz | 722.361 kHz | 726.26 kHz at code 1 | 711.170 kHz at code 0, 726.244 kHz at code 1 |
+| error before trim, code 16 | 2.98% | 2.975% | -17.72% | -17.726% | 32.01% | 32.007% |
+| linearity, range 0 | 0.789% of span | 0.7890% | 0.789% | 0.7894% | 0.796% at code 1 | 0.7930% at code 0 |
+| linearity, range 1 | 0.811% of span | 0.8115% | 0.846% | 0.8471% | 0.802% at code 1 | 0.7993% at code 0 |
+| gain ratio | 1.9995 | 1.99952 | 1.9985 | 1.99850 | 2.0000 | 2.00001 |
+| drift at -20 and 105 C | 0.20%, -1.03% | 0.2025%, -1.0277% | 0.15%, -0.98% | 0.1478%, -0.9785% | 0.21%, -0.98% at code 1 | 0.2079%, -0.9851% at code 0 |
+| model against transistors | 0.441% | 0.4431% | 0.488% | 0.4833% | 0.549% | 0.5492% |
+| DONE after reset release | 133.9 us | 133.93 us | 135.9 us | 135.91 us | 127.0 us | 126.98 us |
+| ngspice CPU | 6495 s for the five benches | 874 s | 6463 s | 669 s | 6151 s | 773 s |
+
+At tt and ss_cold every figure agrees within 0.1% of its value, and linearity within 0.01% of span. At ff_hot the trim bench kept code 1, the code that the transistors' own counts put nearest the target, while the logic on the model keeps code 0. The whole bench measures at the logic's code, as the specification's row asks, so its f at 1.2 V there is 711.17 kHz, still within the row, and its neighbour at code 1 agrees with the trim bench's figure within 0.003%. The model_code row holds the two codes equal and is listed in signoff/pending at ff_hot. The ngspice CPU of the five benches is their sum in the clean-clone run of revision 364d9a1 (section Sign-off run time with the model, range and power benches), where about twenty simulations shared eight cores, and the whole bench's runs shared the machine with up to eight other simulations.
+
+## Mismatch samples with one draw
+
+The mismatch bench's loop delays stayed nominal, because the delay transient ran after the nominal pass, and the bias block, ladder and comparators took a new draw in the second deck of each sample. ngspice deals the draws in the order in which the instances are typed. Both decks now type the bias block, the ladder, both comparators and the ramp first, in the same order, and each pass runs its own delay transient. The bench checks the shared draw: the bias nodes, the ladder taps and both comparators' inner nodes at one held point must agree between the decks within 10 uV, or it fails. In every sample run so far they agreed exactly. A scratch copy that swapped the bias block and the ladder in one deck failed the check with 3.48 mV on NCAS.
+
+Each sample's periods are divided by the corner's difference between the transfer model and the transistors at 1.2 V, typed into the bench from the whole bench's run (-0.077%, +0.091% and -0.235% at tt, ss_cold and ff_hot). A sample whose kept count the logic would flag as ERROR prints flagged = 1, and its own rows hold that at 0. The nominal pass now measures code 16 alone, each operating point starts in gmin stepping, and the delay transient steps at 1 ns, which moved the delays by 0.003 to 0.016 ns against 0.1 ns. A sample costs about 13 s of CPU at tt against 25 s before (three samples at each corner with other runs sharing the machine).
