@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,12 +17,52 @@ FLOW_LIMIT_S = 40 * 60
 STA_LIMIT_S = 5 * 60
 SLACK_CORNERS = ("slow", "fast")
 
+# Lines of the router's DRC report: a type, then its sources, an optional comment and its box
+DRC_TYPE = re.compile(r"^violation type: \S")
+DRC_DETAIL = re.compile(r"^(srcs|comment):")
+DRC_BOX = re.compile(r"^bbox = \( *\S+, *\S+ *\) - \( *\S+, *\S+ *\) on Layer \S")
+
 
 def report(text: str) -> None:
     print(f"flow: {text}", flush=True)
 
 
-def route_violations(work: Path) -> tuple[int, int]:
+@dataclass(frozen=True)
+class Violations:
+    """Violations of the final route."""
+
+    drc: int
+    antenna_nets: int
+    antenna_pins: int
+
+    @property
+    def total(self) -> int:
+        return self.drc + self.antenna_nets + self.antenna_pins
+
+
+def drc_markers(report_path: Path) -> int:
+    """Violations that the router's DRC report lists, each with its source and its box."""
+    count = 0
+    boxed = True
+    for number, line in enumerate(report_path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text:
+            continue
+        if DRC_TYPE.match(text):
+            if not boxed:
+                raise FlowError(f"{report_path}:{number}: the violation before this line has no box")
+            count += 1
+            boxed = False
+        elif count and DRC_BOX.match(text):
+            boxed = True
+        elif not (count and DRC_DETAIL.match(text)):
+            raise FlowError(f"{report_path}:{number}: unexpected line '{text}'")
+    if not boxed:
+        raise FlowError(f"{report_path}: the last violation has no box")
+    return count
+
+
+def route_violations(work: Path) -> Violations:
     """Routing DRC and antenna violations of the final route."""
     drc_report = reports_folder(work) / "5_route_drc.rpt"
     route_log = logs_folder(work) / "5_2_route.log"
@@ -30,17 +71,17 @@ def route_violations(work: Path) -> tuple[int, int]:
             raise FlowError(f"{path} is missing")
 
     # Count the router's own report, and check it against its log
-    drc = len(re.findall(r"^\s*violation type:", drc_report.read_text(), re.MULTILINE))
+    drc = drc_markers(drc_report)
     log_text = route_log.read_text()
     drc_logged = int(one_number(r"Number of violations = (\d+)", log_text, route_log))
     if drc != drc_logged:
         raise FlowError(f"{drc_report} lists {drc} violations where {route_log} gives {drc_logged}")
 
     # Take the antenna check after the last repair
-    nets = int(one_number(r"\[INFO ANT-0002\] Found (\d+) net violations", log_text, route_log))
-    pins = int(one_number(r"\[INFO ANT-0001\] Found (\d+) pin violations", log_text, route_log))
+    nets = int(one_number(r"\[INFO ANT-\d+\] Found (\d+) net violations", log_text, route_log))
+    pins = int(one_number(r"\[INFO ANT-\d+\] Found (\d+) pin violations", log_text, route_log))
     report(f"routing DRC {drc}, antenna {nets} nets and {pins} pins")
-    return drc, nets
+    return Violations(drc, nets, pins)
 
 
 def corner_slack(work: Path, corner: str) -> tuple[float, float]:
@@ -63,6 +104,13 @@ def corner_slack(work: Path, corner: str) -> tuple[float, float]:
     return setup, hold
 
 
+def worst_slacks(slacks: list[tuple[float, float]]) -> tuple[float, float]:
+    """Worst setup and worst hold slack over the corners, each from whichever corner gives it."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
+
+
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
     work = folder / "orfs"
@@ -75,17 +123,18 @@ def main() -> int:
             if not (results_folder(work) / needed).is_file():
                 raise FlowError(f"the flow left no {needed}")
 
-        drc, antennas = route_violations(work)
-        slacks = [corner_slack(work, corner) for corner in SLACK_CORNERS]
+        violations = route_violations(work)
+        setup, hold = worst_slacks([corner_slack(work, corner) for corner in SLACK_CORNERS])
     except (FlowError, OSError) as problem:
         print(f"flow: {problem}", file=sys.stderr, flush=True)
         return 1
 
-    print(f"routing_drc = {drc}")
-    print(f"antenna_nets = {antennas}")
-    print(f"violations = {drc + antennas}")
-    print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.4f}")
-    print(f"hold_slack_ns = {min(hold for _, hold in slacks):.4f}")
+    print(f"routing_drc = {violations.drc}")
+    print(f"antenna_nets = {violations.antenna_nets}")
+    print(f"antenna_pins = {violations.antenna_pins}")
+    print(f"violations = {violations.total}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bunvic.simulate import TIME_STEP, SimulationError, corner_from_environment, include_lines, run_deck, source_lines  # noqa: E402
+from bunvic.simulate import SimulationError, corner_from_environment, expected_period, include_lines, run_deck, scaled_step, source_lines  # noqa: E402
 from flow.orfs import CORNERS, FlowError, one_number, results_folder, run_bench, run_flow, run_openroad  # noqa: E402
 
 FULL_SCALE = 1.6
@@ -16,6 +16,16 @@ BENCH_CURRENT = 10e-6
 FLOW_LIMIT_S = 40 * 60
 POWER_LIMIT_S = 5 * 60
 
+# Average over the six periods from the second rising edge
+FIRST_EDGE = 2
+LAST_EDGE = 8
+
+# Pause after three nominal periods to read the period, then stop past the last edge with room for 3% of period change
+PAUSE_PERIODS = 3
+STOP_MARGIN = 0.03
+STOP_EXTRA = 0.1e-6
+RUN_BOUND = 10e-6
+
 
 def report(text: str) -> None:
     print(f"power: {text}", flush=True)
@@ -23,9 +33,13 @@ def report(text: str) -> None:
 
 def analog_deck(corner) -> str:
     """The whole converter at full-scale input, averaging VDD current over six periods."""
+    period = expected_period(FULL_SCALE, CODE)
+    step = scaled_step(period)
+    half = corner.vdd / 2
     return "\n".join([
         f"* supply power at {FULL_SCALE} V input, code {CODE}",
         *include_lines(corner),
+        ".options klu",
         "",
         *source_lines(corner, CODE, FULL_SCALE, "in"),
         "",
@@ -37,13 +51,27 @@ def analog_deck(corner) -> str:
         ".control",
         "set num_threads=1",
         "save v(fout) i(vdd)",
-        f"tran {TIME_STEP:.4g} 10u 0 {TIME_STEP:.4g}",
-        f"let half = {corner.vdd / 2:.6g}",
-        "meas tran start when v(fout)=$&half rise=2",
-        "meas tran stop when v(fout)=$&half rise=8",
+        "",
+        "* Pause to read the period from the last two edges",
+        f"stop when time > {PAUSE_PERIODS * period:.6g}",
+        f"tran {step:.4g} {RUN_BOUND:.4g} 0 {step:.4g}",
+        f"meas tran late when v(fout)={half:.6g} rise=last",
+        "let before = late - 10n",
+        f"meas tran early when v(fout)={half:.6g} rise=last to=$&before",
+        f"meas tran first when v(fout)={half:.6g} rise={FIRST_EDGE}",
+        "",
+        "* Run on past the last edge of the average, and no further",
+        f"let stop_at = first + {LAST_EDGE - FIRST_EDGE}*(late - early)*{1 + STOP_MARGIN:g} + {STOP_EXTRA:.6g}",
+        "delete all",
+        "stop when time > $&stop_at",
+        "resume",
+        "",
+        f"let half = {half:.6g}",
+        f"meas tran start when v(fout)=$&half rise={FIRST_EDGE}",
+        f"meas tran stop when v(fout)=$&half rise={LAST_EDGE}",
         "meas tran charge integ i(vdd) from=start to=stop",
         "let current = -1e6*charge/(stop-start)",
-        "let frequency = 6e-3/(stop-start)",
+        f"let frequency = {LAST_EDGE - FIRST_EDGE}e-3/(stop-start)",
         'echo "analog_current_ua = $&current"',
         'echo "analog_frequency_khz = $&frequency"',
         ".endc",

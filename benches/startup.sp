@@ -45,6 +45,8 @@ save v(fout) v(vdd) v(xdut.vcap) v(xdut.xlat.q)
 let worst = 0
 let first = 0
 let case = 0
+let run_end = 20e-6
+let ramp_end = 2e-6
 
 * Run the last case on the input, which rises from 0 to 0.1 V after the supply, so the mirror starts from zero current
 compose vcap_values values 0.5 0.5 0.9 0.1 0.5
@@ -61,9 +63,33 @@ while case < 5
   alterparam qb_push = $&qb_now
   alterparam use_input = $&input_now
   reset
-  tran 5n 20u uic
-  let target = 0.9*v(vdd)[length(v(vdd))-1]
-  let half = v(vdd)[length(v(vdd))-1]/2
+
+  * Pause at the end of the ramp
+  delete all
+  stop when time > $&ramp_end
+  tran 5n $&run_end uic
+  let level = v(vdd)[length(v(vdd))-1]
+  let half = level/2
+
+  * Run on to the first rising output edge, and no further
+  * Resume only a paused run, because resuming a finished run starts it again.
+  if v(fout)[length(v(fout))-1] > half
+    delete all
+    stop when v(fout) < $&half
+    let now = time[length(time)-1]
+    if now < run_end
+      resume
+    end
+  end
+  delete all
+  stop when v(fout) > $&half
+  let now = time[length(time)-1]
+  if now < run_end
+    resume
+  end
+  delete all
+
+  let target = 0.9*level
   let ready = 1
   let edge = 1e3
   meas tran ready when v(vdd)=$&target rise=1

@@ -96,36 +96,34 @@ foreach level 1.71 1.89
 
   * thresholds at each comparator's trip
   * Bisect with operating points, because a dc sweep runs hundreds of times slower under the sign-off's settings.
+  * Bisect both comparators in the same operating points, because each has its own input and neither loads the other.
   let half = $level/2
   set half = "$&half"
-  set low = 0.68
-  set high = 0.72
+  set low_h = 0.68
+  set high_h = 0.72
+  set low_l = 0.28
+  set high_l = 0.32
   repeat 12
-    let middle = ($low + $high)/2
-    set candidate = "$&middle"
-    alter VCH dc = $candidate
+    let middle_h = ($low_h + $high_h)/2
+    set candidate_h = "$&middle_h"
+    let middle_l = ($low_l + $high_l)/2
+    set candidate_l = "$&middle_l"
+    alter VCH dc = $candidate_h
+    alter VCL dc = $candidate_l
     op
     if v(outh) > $half
-      set high = $candidate
+      set high_h = $candidate_h
     else
-      set low = $candidate
+      set low_h = $candidate_h
     end
-  end
-  set trip_high = $candidate
-  set low = 0.28
-  set high = 0.32
-  repeat 12
-    let middle = ($low + $high)/2
-    set candidate = "$&middle"
-    alter VCL dc = $candidate
-    op
     if v(outl) > $half
-      set high = $candidate
+      set high_l = $candidate_l
     else
-      set low = $candidate
+      set low_l = $candidate_l
     end
   end
-  set trip_low = $candidate
+  set trip_high = $candidate_h
+  set trip_low = $candidate_l
   echo "progress: trip points $trip_high V and $trip_low V"
   let estimate = 1/(($trip_high - $trip_low)*(1/$charge + 1/$discharge))
   set estimate_$level = "$&estimate"

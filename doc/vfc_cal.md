@@ -92,7 +92,7 @@ The select is 12, 03 or in, the range 0 or 1 and the code 0 to 31. Lines that st
 
 Ahead of the table's cases the bench keeps its earlier cases on a converter given by a formula: trimmed converters, fixed periods at 438, 451, 452 and 437 counts, converters beyond the trim range, a stuck output, count saturation, the watchdog, and one search step from code 12 in a second instance. Each check prints a line as it runs, and the bench ends with `tb_vfc_cal: checks N, errors M`.
 
-Until the Verilog-A model is built, converter_table() in benches/logic.py writes the table from the transfer equations in bunvic/model.py with nominal numbers: 600 kHz/V at K = 1, K = (45 + code)/60, 10 ns of loop delay per crossing, an untrimmed factor of 1.0 at tt, 0.77 at ss_cold and 1.26 at ff_hot, range 1 at twice the gain of range 0, and VIN at 0.6 V. With those numbers ss_cold cannot be trimmed (683 kHz at code 31), so its as-tabled case ends with ERROR, as the search rule predicts. The bench gave 1101 checks and 0 errors on that table (logic bench, Icarus, no process corner).
+converter_table() in benches/logic.py writes the table from the compiled Verilog-A model model/vfc.va, with the card of each corner typed into the bench beside the run that fitted it, so that the bench reads no result of another bench. The node under test is taken at 0.6 V, inside both ranges. The bench gave 1105 checks and 0 errors on that table (`signoff sim signoff/bunvic.toml logic`, Icarus, no process corner).
 
 ## Planted fault
 
