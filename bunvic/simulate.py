@@ -19,7 +19,7 @@ TIME_STEP = 1e-9
 REFERENCE_HZ = 720e3
 
 # Truncation error tolerance of every whole-circuit transient, against ngspice's default of 7
-TRUNCATION_TOLERANCE = 1
+TRUNCATION_TOLERANCE = 0.5
 
 # Periods left out at the start of a transient
 SKIPPED = 1
@@ -127,8 +127,8 @@ def deck_text(corner: Corner, code: int, vin: float, select: str, tstop: float, 
     if solver == "klu":
         lines.append(".options klu")
 
-    # Tighten the truncation error's tolerance, because the default lets the step reach a comparator's trip
-    # with too little care once the largest step passes about 1.5 ns, and the period then reads up to 0.2% short.
+    # Tighten the truncation error's tolerance, because the default lets a comparator's trip fall inside one long step
+    # once the largest step passes about 1.5 ns, and the period then reads up to 0.2% short (doc/design_notes.md).
     lines.append(f".options trtol={TRUNCATION_TOLERANCE}")
     lines += [""] + source_lines(corner, code, vin, select, tap)
     lines += [

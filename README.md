@@ -76,7 +76,7 @@ model/vfc.va is the converter's transfer in Verilog-A, compiled by OpenVAF. It g
 
 The whole bench (benches/whole.py) makes every whole-circuit figure at its corner from one set of runs. It fits the card from the blocks alone (model/blocks.py and model/card.py). It solves static operating points of the amplifier, follower, Rs, mirror and ramp, finds the trip points and the loop delay on a ramp at the 720 kHz slope, and repeats both at -20, 27 and 105 C. An XSPICE d_osc turns the model's voltage into FOUT edges, and d_cosim runs the Verilated vfc_cal on them from reset release to DONE. The bench fails unless DONE rises with ERROR low, TRIM equal to the code that the model's own search predicts and OFFSET within one count of the model's count at 0.3 V. It then simulates the whole circuit with the extracted core at that code: 1.2 V at the code and its two neighbours, code 16 for the error before trim, nine inputs in each range, and 1.2 V at -20, 27 and 105 C with the code that the model selects at 27 C. From these it prints the frequency at 1.2 V, the code that the transistors' own counts put nearest the target beside the model's, linearity of both ranges, the gain ratio, drift, and the model's largest difference from the transistors at the nine inputs (agreement_pct).
 
-Each transient starts at the steady swing and measures the period after the first. Its largest step is 1 ns at 720 kHz, scaled by the period that the model gives, with the truncation error tolerance at 1 and the KLU solver (doc/design_notes.md, Time step scaled by the period). The fit bench (benches/fit.py) runs the block fit alone and prints its temperature terms, and its tc_balance row holds the first-order temperature term of the ideal frequency within 100 ppm/K.
+Each transient starts at the steady swing and measures the period after the first. Its largest step is 1 ns at 720 kHz, scaled by the period that the model gives, with the truncation error tolerance at 0.5 and the KLU solver (doc/design_notes.md, Time step scaled by the period). The fit bench (benches/fit.py) runs the block fit alone and prints its temperature terms, and its tc_balance row holds the first-order temperature term of the ideal frequency within 100 ppm/K.
 
 `make model CORNER=...` runs the fit bench and leaves the fitted card in build/model. The logic bench writes its converter table from cards typed into it, each with the run that made it. `make sweep-long CORNER=...` records 65-point sweeps of both ranges and a 65-point temperature sweep at 1.2 V on the model in doc/sweeps, misses included. At tt the model reads 1.07% of span over 65 points in both ranges, against 0.79% for the transistors at nine points, because the model's fixed loop delay bows the transfer more than the transistors do (doc/design_notes.md).
 
@@ -157,10 +157,10 @@ make all cal CORNER=tt
 | signoff | every check of signoff/bunvic.toml at every corner |
 | model | the fit bench at CORNER, leaving the fitted card in build/model |
 | sweep-long | 65-point linearity and temperature sweeps on the model at CORNER, recorded in doc/sweeps |
-| datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER and the model's curves at every corner |
+| datasheet | doc/datasheet.md and its plots from the last sign-off's figures (VALUES, by default build/signoff/bunvic/spec/values.csv), with its own runs at CORNER and the model's curves at every corner from the cards that the same sign-off's whole bench fitted |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.71 V, -20 C) and ff_hot (ff devices, resistors and capacitors low, 1.89 V, 105 C).
 
 ## Open items
 
-signoff/pending lists every row and design goal that is not met, with its reason, and CI prints it. These stay open there: the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well. The attempts at each are recorded in doc/design_notes.md.
+signoff/pending lists every row and design goal that is not met, with its reason, and CI prints it. These stay open there: the supply rejection of 40 dB at 1 MHz, the comparators' mismatch budget and with it every block's mismatch at ss_cold, where one sample of 30 ends outside 1.5% and its count would raise ERROR, the code that the transistors' own counts prefer at ff_hot, and the sign-off's 30-minute aim. After a select change from 1.2 to 0.3 V the mirror current is still up to 1.25% low when the logic's 5 us wait ends, which is listed as well. The attempts at each are recorded in doc/design_notes.md.

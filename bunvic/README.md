@@ -10,6 +10,8 @@ The package `bunvic` turns the waveforms and noise spectra that the benches writ
 | `bunvic.measure` | Gives period, frequency, period jitter, linearity and the worst of a set of signed errors. |
 | `bunvic.jitter` | Estimates period jitter from comparator and mirror noise, and integrates noise densities over a band. |
 | `bunvic.search` | Runs the trim search rule of the calibration logic against a code to period callable. |
+| `bunvic.model` | Gives the period of the converter from its two trimmed banks, its capacitances, thresholds and loop delays. |
+| `bunvic.simulate` | Types out and runs the whole converter's transients in ngspice for the benches, each step scaled by the period, and reads their period. |
 | `bunvic.cli` | Prints figures as `name = number` lines for shell benches, run as `python3 -m bunvic`. |
 
 Every function that cannot give a trustworthy number raises an exception derived from `bunvic.BunvicError`, itself a `ValueError`. A missing, empty or garbled file, a non-numeric field, a time column that does not increase, or fewer edges than you asked for all fail this way. Nothing returns zero or an empty result in their place.

@@ -653,13 +653,25 @@ The whole bench scales each transient's largest step by its period, from the 1 n
 | 3.0 ns | 1 | 404.974 kHz | -0.001% |
 | 1.78 ns, Gear integration | 7 | 405.011 kHz | +0.008% |
 
-The error does not scale with the step over the period, as was assumed, but jumps once the step lets a comparator's trip fall inside one step that the default tolerance accepts. Every whole-circuit transient now sets trtol = 1, which cuts the step near each trip and leaves the ramps at the scaled step, at no extra cost (51 s against 55 s for the same run). The convergence bench halves each input's own step at 0.1, 1.2 and 1.6 V at code 16 (`signoff sim signoff/bunvic.toml convergence --corner tt`, extracted core): the periods moved by 0.00015%, 0.00074% and 0.00076%, against the 0.02% of the time_step row.
+The error does not scale with the step over the period, as was assumed, but jumps once the step lets a comparator's trip fall inside one step that the default tolerance accepts. A tolerance of trtol = 1 cut the step near each trip and left the ramps at the scaled step at no extra cost (51 s against 55 s for the same run), and the first convergence run passed with it. The first two-core sign-off then failed the time_step row at 0.1 V, where the 12.39 ns step read one period 7 ns short (15364.54 ns against 15371.50 ns at half the step, 0.045% against the row's 0.02%). The output edges themselves were resolved to 30 ps, so the loop's dynamics, not the edge's interpolation, went wrong for one period. The same deck with the sign-off's ngspice settings repeated it exactly, and these variants of it gave the following (ngspice CPU of one run).
 
-At the slowest input an output edge can still fall between two coarse points, where the edge is read by interpolation. One of four runs at 0.1 V gave one period 9 ns (0.06%) short, while its other period and the same period of the other three runs agreed within 0.0002%. That is 0.004% of span at 0.1 V, under the resolution that the linearity and agreement rows need.
+| Largest step | trtol | First and second period | CPU |
+|---|---|---|---|
+| 12.39 ns | 1 | 15371.49 ns, 15364.54 ns | 34 s |
+| 8 ns | 1 | 15364.14 ns, 15371.47 ns | 43 s |
+| 6 ns | 1 | 15371.50 ns, 15371.48 ns | 55 s |
+| 4 ns | 1 | 15371.54 ns, 15371.52 ns | 70 s |
+| 3 ns | 1 | 15371.56 ns, 15371.55 ns | 74 s |
+| 12.39 ns | 0.5 | 15371.51 ns, 15371.49 ns | 34 s |
+| 12.39 ns | 0.25 | 15371.52 ns, 15371.50 ns | 48 s |
+
+Every whole-circuit transient now sets trtol = 0.5, which holds the scaled step without extra cost. The convergence bench, which halves each input's own step at 0.1, 1.2 and 1.6 V at code 16 (`signoff sim signoff/bunvic.toml convergence --corner tt`, extracted core), then read changes of 0.00020%, 0.00139% and 0.00048%, against the 0.02% of the time_step row. The whole bench's figures moved by at most 0.001 in their printed digits at every corner against trtol = 1.
+
+Before the change, one of four comparison runs at 0.1 V also gave one period 9 ns short, the same fault.
 
 ## KLU in the transients
 
-Every whole-circuit transient of the benches written in Python now uses `.options klu`, and no .noise run does. Comparison runs at tt, code 14, on the extracted core (one period after the first, scaled step, trtol = 1) gave these frequencies.
+Every whole-circuit transient of the benches written in Python now uses `.options klu`, and no .noise run does. Comparison runs at tt, code 14, on the extracted core (one period after the first, scaled step, trtol = 1) gave these frequencies, before trtol went to 0.5.
 
 | Input | KLU | Sparse 1.3 | Difference |
 |---|---|---|---|
@@ -668,7 +680,7 @@ Every whole-circuit transient of the benches written in Python now uses `.option
 | 0.1 V, second edge to third, as the benches measure | 62.9647 kHz | 62.9279 kHz | 0.058% |
 | 1.6 V | 946.0747 kHz | 946.0742 kHz | 0.00005% |
 
-At 0.1 V the KLU run's second period was the one read 9 ns short (see above). Its first period agrees with the Sparse run's, and the whole bench's own KLU run at the same point read 62.928 kHz, so the difference is the edge's interpolation and not the solver.
+At 0.1 V the KLU run's second period was the one read 9 ns short (see above). Its first period agrees with the Sparse run's, and the whole bench's own KLU run at the same point read 62.928 kHz, so the difference is the time step's fault and not the solver's.
 
 ## One whole-circuit bench a corner
 
