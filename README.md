@@ -92,41 +92,44 @@ VIN sees the multiplexer and the divider, 1.23 Mohm at 0.85 V and tt (an operati
 
 ## Results
 
-The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of revision d9bb628, with every bench at each corner, and doc/datasheet.md is generated from the same run. The loop, trim, linearity, range, drift, model, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's clock made its transient on the extracted core too slow. The other blocks are schematics with estimated wire loads in every view. The selected code is 14 at tt, 30 at ss_cold and 1 at ff_hot.
+The figures below come from one `signoff run signoff/bunvic.toml` of .ci/run on a clean clone of revision d4f2ddc on two cores, with every bench at each corner, and doc/datasheet.md is generated from the same run. The whole, loop, power, startup, jitter, supply and convergence benches simulate the extracted core (view "extracted"). The margin, trim step, mismatch, fit and search step benches use the core's schematic (view "schematic"), because their operating points are the same with the core's capacitance-only extraction and its device names stay readable, and because the search step's run stays within its share of the sign-off's time. The other blocks are schematics with estimated wire loads in every view. The logic selects code 14 at tt, 30 at ss_cold and 0 at ff_hot on the model, and the transistors' own counts put 14, 30 and 1 nearest the target.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, view |
 |---|---|---|---|---|---|
-| Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 718.19 | 722.38 | 726.26 | trim, extracted |
-| Error before trim, code 16 (stretch) | -19 to 34% | 2.98 | -17.72 | 32.01 | trim, extracted |
-| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.73 to 0.33 | -0.70 to 0.54 | -1.05 to 1.00 | mismatch, schematic, model |
-| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.80 to 0.75 | -1.47 to 0.52 | -0.95 to 2.98, 4 outside | mismatch, schematic, model |
-| Linearity, nine points at the selected code | at most 1.5% of span | 0.789 | 0.789 | 0.796 | linearity, extracted |
-| Gain at the selected code | | 588.0 kHz/V | 591.4 kHz/V | 593.7 kHz/V | linearity, extracted |
-| Linearity in range 1, nine points from 0.05 to 0.8 V | at most 1.5% of span | 0.811 | 0.846 | 0.802 | range, extracted |
-| Gain of range 1 over range 0 at the selected code | 1.99 to 2.01 | 1.9995 | 1.9985 | 2.0000 | range, extracted |
+| Frequency at 1.2 V, selected code | 709.2 to 730.8 kHz | 718.17 | 722.36 | 711.17 | whole, extracted |
+| Error before trim, code 16 (stretch) | -19 to 34% | 2.97 | -17.73 | 32.01 | whole, extracted |
+| Transistors' nearest code less the selected code | 0 | 0 | 0 | 1 | whole, extracted and model |
+| Calibrated error, trim legs and amplifier mismatch, 30 samples | within 1.5% | -0.71 to 0.29 | -0.71 to 0.54 | -1.08 to 1.01 | mismatch, schematic, model |
+| Calibrated error, every block's mismatch, 30 samples | within 1.5% | -0.74 to 0.74 | -3.19 to 0.53, 1 outside | -1.05 to 1.01 | mismatch, schematic, model |
+| Samples whose count the logic would flag, every block's mismatch | 0 | 0 | 1 | 0 | mismatch, schematic, model |
+| Linearity, nine points at the selected code | at most 1.5% of span | 0.789 | 0.790 | 0.793 | whole, extracted |
+| Gain at the selected code | | 588.0 kHz/V | 591.4 kHz/V | 581.3 kHz/V | whole, extracted |
+| Linearity in range 1, nine points from 0.05 to 0.8 V | at most 1.5% of span | 0.812 | 0.847 | 0.799 | whole, extracted |
+| Gain of range 1 over range 0 at the selected code | 1.99 to 2.01 | 1.9995 | 1.9985 | 2.0000 | whole, extracted |
 | Loop phase margin, worst of 0.1, 0.85 and 1.6 V | at least 50 deg | 70.1 | 82.2 | 54.6 | loop, extracted |
-| Loop crossover, 1.6 V input | | 3.93 MHz | 5.76 MHz | 3.16 MHz | loop, extracted |
+| Loop crossover, 1.6 V input | | 3.94 MHz | 5.77 MHz | 3.16 MHz | loop, extracted |
 | Period jitter at 720 kHz, estimate from .noise | at most 0.1% rms | 0.038 | 0.034 | 0.048 | jitter, extracted |
 | Wrong decisions in one search step | 0 | 0 | 0 | 0 | step, schematic |
-| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | 0.20, -1.03 | 0.15, -0.98 | 0.21, -0.98 | drift, extracted |
+| Drift at 1.2 V, -20 C and 105 C against 27 C | within 1.5% | 0.20, -1.03 | 0.15, -0.98 | 0.21, -0.98 | whole, extracted |
+| First-order temperature term of the ideal frequency | within 100 ppm/K | -26.9 | -11.4 | -49.1 | fit, schematic |
 | First output edge after the supply ramp, every case | at most 20 us | 3.45 | 11.68 | 1.02 | startup, extracted |
-| Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 11.02 | 11.91 | 10.28 | comparator, schematic |
+| Comparator delay per crossing, worst of -20, 27 and 105 C | at most 13 ns | 11.01 | 11.91 | 10.27 | comparator, schematic |
 | Least saturation margin | at least 50 mV | 78.8 | 60.4 | 71.0 | margin, schematic |
 | Off trim legs' leakage at 0.1 V | at most 0.1% | 7e-9 | 3e-15 | 0.0034 | margin, schematic |
 | Worst trim step less one LSB | within 0.5 LSB | -0.0036 | -0.0042 | -0.0042 | trim_dnl, schematic |
-| Supply rejection to the current at 1 MHz | at least 40 dB | 0.84 | 0.82 | 0.83 | supply, extracted |
-| Period change when the time step is halved | at most 0.02% | 0.0007 | | | convergence, extracted |
+| Supply rejection to the current at 1 MHz | at least 40 dB | 0.83 | 0.82 | 0.81 | supply, extracted |
+| Period change when the time step is halved, 0.1, 1.2 and 1.6 V | at most 0.02% | 0.0014 | | | convergence, extracted |
 | Supply power at 1.6 V input, code 16, the logic after DONE included | at most 350 uW | 325.8 | | | power, extracted, logic from OpenSTA |
 | Unknown logic outputs after reset | 0 | 0 | | | logic |
-| DONE after reset release, calibration on the model | at most 200 us | 133.9 | 135.9 | 127.0 | model, model with the logic |
-| Model against transistors, nine inputs at the selected code | at most 1% | 0.441 | 0.488 | 0.549 | model, model and extracted |
+| DONE after reset release, calibration on the model | at most 200 us | 133.9 | 135.9 | 127.0 | whole, model with the logic |
+| Model against transistors, nine inputs at the selected code | at most 1% | 0.443 | 0.483 | 0.550 | whole, model and extracted |
 | Failed checks of the logic's self-checking bench | 0 | 0 | | | logic, model |
 | Routing, DRC and antenna violations after the stock flow | 0 | 0 | | | flow, routed logic |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 10.34, 0.174 | | | flow, routed logic |
 
-The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, 4 of 30 samples at ff_hot fall outside 1.5%, because ff_hot selects code 0 or 1 and the comparator thresholds move f further than the lowest codes can take back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points. The model read periods 0.16% to 0.21% long against transients of the same samples (doc/design_notes.md). The attempts at supply rejection are recorded in doc/design_notes.md. Those two rows are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and the routed logic's OpenSTA estimate after DONE, 1.24 uW, when its clock is stopped. The logic bench reads a converter table that the compiled Verilog-A model writes from the fitted cards in model/fitted (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. The start-up case from zero input current at ss_cold gives its first edge at 11.68 us. It relies on VA rising with the supply through the divider's tap switch, as doc/design_notes.md describes (Start-up from zero input current at ss_cold).
+The specification's mismatch row takes its samples at tt, and a project row takes the same figure at ss_cold and ff_hot. With every block's mismatch, one of 30 samples at ss_cold ends at code 31 on -3.19%, and its count would raise ERROR, because its comparator thresholds moved +7.8 and -12.3 mV and the trim cannot take the wider swing back. The mismatch figures come from the transfer model in bunvic/model.py, fitted in each sample from the block benches' operating points, with each corner's measured difference between the model and the transistors at 1.2 V taken out. At ff_hot the logic keeps code 0 on the model, while the transistors' counts at codes 0 and 1 put code 1 nearer the target by one part in 4000, and f at code 0 is still within the row. The attempts at supply rejection are recorded in doc/design_notes.md. Those rows are listed in signoff/pending with their reasons. The supply power counts the 10 uA bench current and the routed logic's OpenSTA estimate after DONE, 1.24 uW, when its clock is stopped. The logic bench writes its converter table from the compiled Verilog-A model with cards typed into the bench (doc/vfc_cal.md). The jitter row is an estimate from .noise, because ngspice's devices make no noise in a transient. The start-up case from zero input current at ss_cold gives its first edge at 11.68 us. It relies on VA rising with the supply through the divider's tap switch, as doc/design_notes.md describes (Start-up from zero input current at ss_cold).
 
-The whole .ci/run took 65 minutes on eight cores. Its spec check of signoff/bunvic.toml took 3334 s, its three planted faults 434 s, and signoff/vfc_vic_core.toml about 94 s.
+The whole .ci/run took 60.5 minutes on two cores under `taskset -c 0,1`. signoff/bunvic.toml took 58.1 minutes of it and signoff/vfc_vic_core.toml 1.1 minutes. doc/design_notes.md gives each bench's CPU time (Sign-off on two cores).
 
 The drawn core is 412 by 345 um. Its own sign-off, `signoff run signoff/vfc_vic_core.toml`, passes DRC, LVS and its phase margin row on the extracted core alone (doc/vfc_vic_core.md).
 

@@ -48,61 +48,67 @@ The sign-off simulates the design at the corners below.
 
 After reset the logic samples RANGE, selects VREF12 in range 0, sets code 16 and waits 5 us. Each search step applies a code on one FOUT edge and counts CLK over the eight periods that begin at the next edge. Five binary steps are followed by one step at the other code that brackets the target, and the code whose count is nearer 444.4 counts (720 kHz) is kept. The logic then selects VREF03 in the sampled range, waits 5 us, stores the eight-period count as OFFSET, selects VIN, waits 5 us, raises DONE and stops its own clock.
 
-The times below are estimates for range 0 from the trim bench's frequencies at code 16 and at the selected code. Each step takes nine periods, and the five later steps are taken at the slower of the two frequencies. The offset count takes nine periods at a quarter of the trimmed 1.2 V frequency, and half that time in range 1.
+The times below are estimates for range 0 from the whole bench's frequencies at 1.2 V, f_untrimmed_khz at code 16 and f_1v2_khz at the selected code. Each step takes nine periods, and the five later steps are taken at the slower of the two frequencies. The offset count takes nine periods at a quarter of the trimmed 1.2 V frequency, and half that time in range 1.
 
 | Phase | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | settle on VREF12 | 5.0 us | 5.0 us | 5.0 us |
 | first step at code 16 | 12.1 us | 15.2 us | 9.5 us |
-| five more steps | 62.7 us | 76.0 us | 62.0 us |
-| settle and count at VREF03 | 55.1 us | 54.8 us | 54.6 us |
+| five more steps | 62.7 us | 76.0 us | 63.3 us |
+| settle and count at VREF03 | 55.1 us | 54.8 us | 55.6 us |
 | settle on VIN | 5.0 us | 5.0 us | 5.0 us |
-| total | 139.9 us | 156.0 us | 136.0 us |
+| total | 139.9 us | 156.0 us | 138.4 us |
 
-On the Verilog-A model with the logic, DONE rises 135.9 us after reset release at worst (model bench).
+On the Verilog-A model with the logic, DONE rises 135.9 us after reset release at worst (whole bench).
 
 ## Results
 
-The figures come from the sign-off run of revision d9bb628, whose verdict was OPEN. All 20 of its source inputs match this revision. Its build products (build/layout/vfc_vic_core.gds) were not compared, because each build makes them anew.
+The figures come from the sign-off run of revision d4f2ddc, whose verdict was OPEN. All 20 of its source inputs match this revision. Its build products (build/layout/vfc_vic_core.gds) were not compared, because each build makes them anew.
 Each row is given at every corner at which it is specified. The view says whether the figure comes from the extracted core with the other blocks as schematics, from schematics alone, or through a model. A row with several values at a corner lists them, or gives their range.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | View |
 |---|---|---|---|---|---|---|---|
-| Frequency at 1.2 V with the searched trim code, whole circuit, typical corner | 709.2 to 730.8 | kHz | 718.19 |  |  | trim | extracted |
-| Frequency at 1.2 V with the searched trim code, whole circuit on transistors | 709.2 to 730.8 | kHz | 718.19 | 722.38 | 726.25 | trim | extracted |
-| Error of the calibrated 1.2 V frequency, with trim-leg and amplifier mismatch added through the model | -1.5 to 1.5 | % | -0.7329 to 0.333, 30 samples |  |  | mismatch | schematic through the transfer model |
-| Error at 1.2 V at code 16, before trim, reported; a 0.75 to 1.25 trim reaches about -19% to +34% from there (stretch) | -19 to 34 | % | 2.977 | -17.724 | 32.01 | trim | extracted |
-| Largest deviation from the regression line, nine points from 0.1 to 1.6 V, whole circuit | at most 1.5 | % of span | 0.7888 | 0.7892 | 0.7956 | linearity | extracted |
-| Stretch goal for the same figure (stretch) | at most 0.5 | % of span | 0.7888 | 0.7892 | 0.7956 | linearity | extracted |
+| Frequency at 1.2 V with the searched trim code, whole circuit, typical corner | 709.2 to 730.8 | kHz | 718.17 |  |  | whole | extracted |
+| Frequency at 1.2 V with the searched trim code, whole circuit on transistors | 709.2 to 730.8 | kHz | 718.17 | 722.36 | 711.17 | whole | extracted |
+| Error of the calibrated 1.2 V frequency, with trim-leg and amplifier mismatch added through the model | -1.5 to 1.5 | % | -0.7128 to 0.2937, 30 samples |  |  | mismatch | schematic through the transfer model |
+| Error at 1.2 V at code 16, before trim, reported; a 0.75 to 1.25 trim reaches about -19% to +34% from there (stretch) | -19 to 34 | % | 2.974 | -17.727 | 32.007 | whole | extracted |
+| Largest deviation from the regression line, nine points from 0.1 to 1.6 V, whole circuit | at most 1.5 | % of span | 0.789 | 0.7895 | 0.793 | whole | extracted |
+| Stretch goal for the same figure (stretch) | at most 0.5 | % of span | 0.789 | 0.7895 | 0.793 | whole | extracted |
 | Phase margin of the voltage-to-current loop at 0.1, 0.85 and 1.6 V input | at least 50 | deg | 72.763, 70.081, 72.128 | 82.493, 82.17, 82.649 | 66.738, 54.553, 55.594 | loop | extracted |
 | Period jitter at 720 kHz, an estimate from .noise of mirror current and comparator input over the ramp slope | at most 0.1 | % rms | 0.03791 | 0.0336 | 0.04768 | jitter | extracted |
 | Stretch goal for the same estimate (stretch) | at most 0.03 | % rms | 0.03791 | 0.0336 | 0.04768 | jitter | extracted |
-| DONE after reset release, Verilog-A model with the calibration logic | at most 200 | us | 133.93 | 135.91 | 126.98 | model | model, the agreement against the extracted core |
+| DONE after reset release, Verilog-A model with the calibration logic | at most 200 | us | 133.93 | 135.91 | 126.98 | whole | model |
 | One search step from a preset code on transistors: trim bits that the logic sets wrongly, from codes above and below the target | 0 |  | 0 | 0 | 0 | step | schematic |
-| 1.2 V frequency at -20 C and at 105 C against 27 C, trim found at 27 C and held, whole circuit | -1.5 to 1.5 | % | 0.2026, -1.0278 | 0.1476, -0.9787 | 0.2083, -0.9846 | drift | extracted |
-| Supply power at 1.6 V input | at most 350 | uW | 325.8 |  |  | power | extracted, with the logic's OpenSTA estimate |
-| First output edge after the supply ramp, from either latch state; 20 us of the 200 us calibration budget | at most 20 | us | 3.4482 | 11.679 | 1.0191 | startup | extracted |
-| Largest frequency difference between the model and the transistors at the nine linearity points | at most 1 | % | 0.4414 | 0.4879 | 0.5491 | model | model, the agreement against the extracted core |
+| 1.2 V frequency at -20 C and at 105 C against 27 C, trim found at 27 C and held, whole circuit | -1.5 to 1.5 | % | 0.2016, -1.0279 | 0.1477, -0.9782 | 0.2081, -0.9849 | whole | extracted |
+| Supply power at 1.6 V input | at most 350 | uW | 325.76 |  |  | power | extracted, with the logic's OpenSTA estimate |
+| First output edge after the supply ramp, from either latch state; 20 us of the 200 us calibration budget | at most 20 | us | 3.4482 | 11.678 | 1.0191 | startup | extracted |
+| Largest frequency difference between the model and the transistors at the nine linearity points | at most 1 | % | 0.4433 | 0.4827 | 0.55 | whole | model and extracted |
 | Self-checking bench around the model: failed checks | 0 |  | 0 |  |  | logic | logic in Icarus |
 | Outputs unknown after reset in the Icarus reset test | 0 |  | 0 |  |  | logic | logic in Icarus |
 | Routing, DRC and antenna violations after the stock flow | 0 |  | 0 |  |  | flow | routed logic |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | ns | 10.336 |  |  | flow | routed logic |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | ns | 0.1739 |  |  | flow | routed logic |
-| Worst comparator delay per crossing on ramps of 0.58 and 0.77 mV/ns at -20, 27 and 105 C, the loop-delay share of the linearity budget | at most 13 | ns | 11.02 | 11.91 | 10.28 | comparator | schematic |
+| Worst comparator delay per crossing on ramps of 0.58 and 0.77 mV/ns at -20, 27 and 105 C, the loop-delay share of the linearity budget | at most 13 | ns | 11.01 | 11.91 | 10.27 | comparator | schematic |
 | Worst step between adjacent trim codes less one LSB, static charge and discharge currents at 1.2 V, the worse bank | -0.5 to 0.5 | LSB | -0.00356 | -0.00423 | -0.0042 | trim_dnl | schematic |
 | Leakage of bank A's off trim legs at 0.1 V input, code 0, as a share of the charge current | at most 0.1 | % | 7.38e-09 | 3.42e-15 | 0.00341 | margin | schematic |
-| Error of the calibrated 1.2 V frequency with trim-leg and amplifier mismatch, through the model, at the outer corners | -1.5 to 1.5 | % |  | -0.7018 to 0.5352, 30 samples | -1.0511 to 1.0006, 30 samples | mismatch | schematic through the transfer model |
-| Error of the calibrated 1.2 V frequency with every block's mismatch, through the model | -1.5 to 1.5 | % | -0.7967 to 0.7518, 30 samples | -1.4712 to 0.5215, 30 samples | -0.9529 to 2.9818, 30 samples | mismatch | schematic through the transfer model |
+| Error of the calibrated 1.2 V frequency with trim-leg and amplifier mismatch, through the model, at the outer corners | -1.5 to 1.5 | % |  | -0.7075 to 0.5423, 30 samples | -1.0793 to 1.0094, 30 samples | mismatch | schematic through the transfer model |
+| Error of the calibrated 1.2 V frequency with every block's mismatch, through the model | -1.5 to 1.5 | % | -0.7406 to 0.7433, 30 samples | -3.1912 to 0.53, 30 samples | -1.0548 to 1.0064, 30 samples | mismatch | schematic through the transfer model |
+| Samples whose kept count the logic flags as ERROR (abs(9 count - 4000) over 59), trim-leg and amplifier mismatch, through the corrected model | 0 |  | 0 to 0, 30 samples | 0 to 0, 30 samples | 0 to 0, 30 samples | mismatch | schematic through the transfer model |
+| Samples whose kept count the logic flags as ERROR (abs(9 count - 4000) over 59), every block's mismatch, through the corrected model | 0 |  | 0 to 0, 30 samples | 0 to 1, 30 samples | 0 to 0, 30 samples | mismatch | schematic through the transfer model |
 | Least \|Vds\| - \|Vdsat\| of every device meant to be saturated, over inputs, codes, ramp states and comparator trips | at least 50 | mV | 78.84 | 60.37 | 70.96 | margin | schematic |
 | Rejection from VDD to the current through Rs at 1 MHz, 1.2 V input | at least 40 | dB | 0.82841 | 0.82056 | 0.80999 | supply | extracted |
-| Linearity error of range 1 against its regression line, nine points from 0.05 to 0.8 V at the code selected in range 0 | at most 1.5 | % of span | 0.8113 | 0.8464 | 0.8017 | range | extracted |
-| Regression gain of range 1 over that of range 0 at the same code, range 0 from its points at 0.1, 0.85 and 1.6 V | 1.99 to 2.01 |  | 1.9995 | 1.9985 | 2 | range | extracted |
-| Change of the 720 kHz period when the whole-circuit benches' time step is halved | at most 0.02 | % | 0.00068 |  |  | convergence | extracted |
+| Linearity error of range 1 against its regression line, nine points from 0.05 to 0.8 V at the code selected in range 0 | at most 1.5 | % of span | 0.8116 | 0.8471 | 0.7992 | whole | extracted |
+| Regression gain of range 1 over that of range 0 at the same code, range 0 from its points at 0.1, 0.85 and 1.6 V | 1.99 to 2.01 |  | 1.9995 | 1.9985 | 2 | whole | extracted |
+| Code that the transistors' own neighbours put nearest the target by the logic's rule, less the code that the logic selects on the model | 0 |  | 0 | 0 | 1 | whole | extracted |
+| First-order temperature term of the frequency from the fitted conductance, mirror ratio, capacitance and swing, which Rs is proportioned to cancel; 100 ppm/K is 0.78% from 27 to 105 C, about half the drift row | -100 to 100 | ppm/K | -26.94 | -11.39 | -49.13 | fit | schematic |
+| Largest change of the period when a whole-circuit transient's time step is halved, at the slowest input, at 1.2 V and at the fastest input, each step scaled by its period | at most 0.02 | % | 0.00139 |  |  | convergence | extracted |
 
 The rows and parts below are not met or not built yet, and are listed with their reasons in signoff/pending.
 
 - row supply_rejection
 - row f_1v2_mismatch_all
+- row f_1v2_mismatch_all_flagged
+- row model_code
 - mirror-settling
 - comparator-offset
 - signoff-run-time
@@ -128,13 +134,13 @@ The rejection runs from VDD to the current through Rs, written as the voltage th
 
 ## Curves from the model
 
-The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that make model fitted at each corner from block runs on transistors. They are the model's, not the transistors'. The model bench holds the model within 0.55% of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select. The model's loop delay is one fixed term, so the model bows the transfer more than the transistors do, and its linearity over 31 points reads higher than the linearity bench's nine points on transistors (design notes, section Verilog-A model against the transistors).
+The curves come from the Verilog-A model model/vfc.va, compiled by OpenVAF and evaluated at static points with the card that the whole bench fitted at each corner of the sign-off run from block runs on transistors. They are the model's, not the transistors'. The whole bench holds the model within 0.55% of the extracted core at nine inputs. The codes are those that the logic's search selects on the model, which may differ by one from the code that the transistors select. The model's loop delay is one fixed term, so the model bows the transfer more than the transistors do, and its linearity over 31 points reads higher than the whole bench's nine points on transistors (design notes, section Verilog-A model against the transistors).
 
 | Corner | Card | Selected code | Gain, range 0 | Linearity, range 0 | Gain, range 1 | Linearity, range 1 | Code trimmed at 27 C | Drift, -20 to 105 C |
 |---|---|---|---|---|---|---|---|---|
-| tt | model/fitted/tt.model | 14 | 587.1 kHz/V | 1.049% of span | 1174.5 kHz/V | 1.049% of span | 14 | -0.981% to +0.165% |
-| ss_cold | model/fitted/ss_cold.model | 30 | 589.0 kHz/V | 1.089% of span | 1178.2 kHz/V | 1.089% of span | 30 | -0.925% to +0.122% |
-| ff_hot | model/fitted/ff_hot.model | 0 | 582.1 kHz/V | 1.013% of span | 1164.5 kHz/V | 1.013% of span | 0 | -0.958% to +0.201% |
+| tt | /work/ci/c/build/signoff/bunvic/spec/whole/tt/vfc_fitted.model | 14 | 587.1 kHz/V | 1.049% of span | 1174.5 kHz/V | 1.049% of span | 14 | -0.980% to +0.163% |
+| ss_cold | /work/ci/c/build/signoff/bunvic/spec/whole/ss_cold/vfc_fitted.model | 30 | 589.0 kHz/V | 1.089% of span | 1178.2 kHz/V | 1.089% of span | 30 | -0.923% to +0.122% |
+| ff_hot | /work/ci/c/build/signoff/bunvic/spec/whole/ff_hot/vfc_fitted.model | 0 | 582.1 kHz/V | 1.012% of span | 1164.5 kHz/V | 1.012% of span | 0 | -0.957% to +0.200% |
 
 ![Transfer at the selected code](datasheet_transfer.png)
 

@@ -686,25 +686,54 @@ At 0.1 V the KLU run's second period was the one read 9 ns short (see above). It
 
 The trim, linearity, range, drift and model benches each repeated the search on transistors or the same nine inputs, and together took about 60% of the sign-off's CPU. The whole bench replaces them. At its corner it fits the model card from block runs, runs the search on the model with the logic through d_cosim, and then runs one set of transients on the extracted core at the code that the logic selects: 1.2 V at that code and its neighbours, code 16, the nine inputs of each range, and 1.2 V at 27, -20 and 105 C with the code that the model selects at 27 C. Each transient measures the period after the first, which in the earlier benches' waveforms agreed with every later one within 0.001%.
 
-The table compares its figures with those that the five benches printed in the clean-clone sign-off of revision d9bb628. The whole bench's figures come from one `signoff sim signoff/bunvic.toml whole --corner C -j 3` run at each corner (extracted core for the transistors, model for done_us).
+The table compares its figures with those that the five benches printed in the clean-clone sign-off of revision d9bb628. The whole bench's figures come from the two-core clean-clone run of revision d4f2ddc (extracted core for the transistors, model for done_us).
 
 | Figure | tt, before | tt, whole | ss_cold, before | ss_cold, whole | ff_hot, before | ff_hot, whole |
 |---|---|---|---|---|---|---|
 | code selected (logic on the model) | 14 | 14 | 30 | 30 | 0 | 0 |
-| f at 1.2 V, selected code | 718.19 kHz | 718.174 kHz | 722.38 kHz | 722.361 kHz | 726.26 kHz at code 1 | 711.170 kHz at code 0, 726.244 kHz at code 1 |
-| error before trim, code 16 | 2.98% | 2.975% | -17.72% | -17.726% | 32.01% | 32.007% |
-| linearity, range 0 | 0.789% of span | 0.7890% | 0.789% | 0.7894% | 0.796% at code 1 | 0.7930% at code 0 |
-| linearity, range 1 | 0.811% of span | 0.8115% | 0.846% | 0.8471% | 0.802% at code 1 | 0.7993% at code 0 |
-| gain ratio | 1.9995 | 1.99952 | 1.9985 | 1.99850 | 2.0000 | 2.00001 |
-| drift at -20 and 105 C | 0.20%, -1.03% | 0.2025%, -1.0277% | 0.15%, -0.98% | 0.1478%, -0.9785% | 0.21%, -0.98% at code 1 | 0.2079%, -0.9851% at code 0 |
-| model against transistors | 0.441% | 0.4431% | 0.488% | 0.4833% | 0.549% | 0.5492% |
+| f at 1.2 V, selected code | 718.19 kHz | 718.172 kHz | 722.38 kHz | 722.357 kHz | 726.26 kHz at code 1 | 711.168 kHz at code 0, 726.240 kHz at code 1 |
+| error before trim, code 16 | 2.98% | 2.974% | -17.72% | -17.727% | 32.01% | 32.007% |
+| linearity, range 0 | 0.789% of span | 0.7890% | 0.789% | 0.7895% | 0.796% at code 1 | 0.7930% at code 0 |
+| linearity, range 1 | 0.811% of span | 0.8116% | 0.846% | 0.8471% | 0.802% at code 1 | 0.7992% at code 0 |
+| gain ratio | 1.9995 | 1.99952 | 1.9985 | 1.99851 | 2.0000 | 2.00001 |
+| drift at -20 and 105 C | 0.20%, -1.03% | 0.2016%, -1.0279% | 0.15%, -0.98% | 0.1477%, -0.9782% | 0.21%, -0.98% at code 1 | 0.2081%, -0.9849% at code 0 |
+| model against transistors | 0.441% | 0.4433% | 0.488% | 0.4827% | 0.549% | 0.5500% |
 | DONE after reset release | 133.9 us | 133.93 us | 135.9 us | 135.91 us | 127.0 us | 126.98 us |
-| ngspice CPU | 6495 s for the five benches | 874 s | 6463 s | 669 s | 6151 s | 773 s |
+| ngspice CPU | 6495 s for the five benches | 1122 s | 6463 s | 1106 s | 6151 s | 1060 s |
 
-At tt and ss_cold every figure agrees within 0.1% of its value, and linearity within 0.01% of span. At ff_hot the trim bench kept code 1, the code that the transistors' own counts put nearest the target, while the logic on the model keeps code 0. The whole bench measures at the logic's code, as the specification's row asks, so its f at 1.2 V there is 711.17 kHz, still within the row, and its neighbour at code 1 agrees with the trim bench's figure within 0.003%. The model_code row holds the two codes equal and is listed in signoff/pending at ff_hot. The ngspice CPU of the five benches is their sum in the clean-clone run of revision 364d9a1 (section Sign-off run time with the model, range and power benches), where about twenty simulations shared eight cores, and the whole bench's runs shared the machine with up to eight other simulations.
+At tt and ss_cold every figure agrees within 0.1% of its value, and linearity within 0.01% of span. At ff_hot the trim bench kept code 1, the code that the transistors' own counts put nearest the target, while the logic on the model keeps code 0. The whole bench measures at the logic's code, as the specification's row asks, so its f at 1.2 V there is 711.17 kHz, still within the row, and its neighbour at code 1 agrees with the trim bench's figure within 0.003%. The model_code row holds the two codes equal and is listed in signoff/pending at ff_hot. The ngspice CPU of the five benches is their sum in the clean-clone run of revision 364d9a1 (section Sign-off run time with the model, range and power benches), where about twenty simulations shared eight cores.
 
 ## Mismatch samples with one draw
 
 The mismatch bench's loop delays stayed nominal, because the delay transient ran after the nominal pass, and the bias block, ladder and comparators took a new draw in the second deck of each sample. ngspice deals the draws in the order in which the instances are typed. Both decks now type the bias block, the ladder, both comparators and the ramp first, in the same order, and each pass runs its own delay transient. The bench checks the shared draw: the bias nodes, the ladder taps and both comparators' inner nodes at one held point must agree between the decks within 10 uV, or it fails. In every sample run so far they agreed exactly. A scratch copy that swapped the bias block and the ladder in one deck failed the check with 3.48 mV on NCAS.
 
 Each sample's periods are divided by the corner's difference between the transfer model and the transistors at 1.2 V, typed into the bench from the whole bench's run (-0.077%, +0.091% and -0.235% at tt, ss_cold and ff_hot). A sample whose kept count the logic would flag as ERROR prints flagged = 1, and its own rows hold that at 0. The nominal pass now measures code 16 alone, each operating point starts in gmin stepping, and the delay transient steps at 1 ns, which moved the delays by 0.003 to 0.016 ns against 0.1 ns. A sample costs about 13 s of CPU at tt against 25 s before (three samples at each corner with other runs sharing the machine).
+
+## Sign-off on two cores
+
+One `taskset -c 0,1 bash .ci/run` on a clean clone of revision d4f2ddc, with an empty HOME, took 3628 s, 60.5 minutes, within the 100 minutes that a two-core CI machine allows. The builds and tests took about a minute, signoff/bunvic.toml 58.1 minutes (its spec check 3372 s and its three planted faults 114 s, partly side by side) and signoff/vfc_vic_core.toml 1.1 minutes. Both sign-offs together therefore take 59.2 minutes against the specification's 30-minute aim, which stays open in signoff/pending. The run before it, with trtol = 1, took 3302 s and failed the time_step row (section Time step scaled by the period).
+
+Each command bench printed the CPU time of its ngspice runs in that run's logs. The deck benches print none, so their figures come from separate `/usr/bin/time signoff sim signoff/bunvic.toml BENCH --corner C` runs on the same benches.
+
+| Bench | tt | ss_cold | ff_hot | CPU minutes | Budget |
+|---|---|---|---|---|---|
+| whole | 1122 s | 1106 s | 1060 s | 54.8 | 70 |
+| mismatch, 30 samples a corner | 443 s | 439 s | 251 s | 18.9 | 20 |
+| step | 158 s | 179 s | 126 s | 7.7 | 12 |
+| startup, separate runs | 41 s | 59 s | 44 s | 2.4 | 6 |
+| comparator, separate runs | 24 s | 23 s | 26 s | 1.2 | |
+| supply, separate runs | 50 s | 55 s | 47 s | 2.5 | |
+| loop, separate runs | 27 s | 28 s | 28 s | 1.4 | |
+| margin | 66 s | 78 s | 48 s | 3.2 | |
+| trim_dnl | 30 s | 36 s | 11 s | 1.3 | |
+| jitter | 10 s | 10 s | 11 s | 0.5 | |
+| block benches together | | | | 10.1 | 18 |
+| fit | 29 s | 36 s | 34 s | 1.6 | |
+| convergence | 170 s | | | 2.8 | 4 |
+| power, flow included | 393 s | | | 6.6 | |
+| flow | 315 s | | | 5.3 | |
+| power and flow together | | | | 11.8 | 12 |
+| logic | 10 s | | | 0.2 | 2 |
+| planted faults, wall time | 114 s | | | | 10 |
+
+The command benches printed 6170 s of CPU in all, about 103 minutes, and the deck benches about 7.5 minutes more. Two cores give about 120 CPU minutes in the run's hour, so the sign-off kept both cores busy for most of it. The whole bench at one corner is the longest single job, about 18 CPU minutes on three transients at a time.
