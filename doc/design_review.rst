@@ -241,10 +241,10 @@ The converter as built was reviewed on the landed revision by reading its netlis
      - Open. The startup bench still ramps the supply in 2 us only.
      - startup row at 2 us
    * - V5
-     - Reset release is not synchronized.
+     - Without a reset synchronizer, the state can leave START while sel_12 or range_sampled stays in reset.
      - high
-     - Open. The logic has no reset synchronizer yet.
-     - logic bench's reset test, which releases reset at one phase
+     - Open. The user documents ask for release 0 to 5 ns after a rising CLK edge.
+     - logic bench's reset test at one phase
    * - V6
      - The mismatch rows judge the transfer model, not the transistors, and count samples that the logic would flag.
      - medium

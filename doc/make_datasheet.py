@@ -593,7 +593,7 @@ def write_datasheet(values_path: Path, corner: str, figures: dict[str, float], c
         "| VREF03 | analog in | 0.3 V bench reference, zero-scale input |",
         "| IBIAS | analog in | 10 uA bench current into the converter |",
         "| CLK | digital in | 40 MHz bench clock |",
-        "| RST_N | digital in | asynchronous reset, active low, calibration starts on release |",
+        "| RST_N | digital in | reset, active low, asserted asynchronously. Release it 0 to 5 ns after a rising CLK edge, because the logic has no reset synchronizer. Calibration starts on release. |",
         "| FOUT | digital out | square wave, drives 200 fF |",
         "| DONE | digital out | calibration finished, FOUT then converts VIN |",
         "| ERROR | digital out | kept count outside 438 to 451, no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |",

@@ -48,7 +48,7 @@ The transfer is f = K·a·VIN/(2·C·ΔV·Rs), with a = 0.25 and ΔV = 0.4 V. Th
 | VREF03 | analog in | 0.3 V bench reference, zero-scale input |
 | IBIAS | analog in | 10 uA bench current into the converter (net NB of vfc_top) |
 | CLK | digital in | 40 MHz bench clock |
-| RST_N | digital in | asynchronous reset, active low, calibration starts on release |
+| RST_N | digital in | reset, active low, asserted asynchronously. Release it 0 to 5 ns after a rising CLK edge, because the logic has no reset synchronizer. Calibration starts on release. |
 | FOUT | digital out | square wave, 600 kHz/V (range 0) or 1200 kHz/V (range 1) after DONE |
 | DONE | digital out | calibration finished, the multiplexer then selects VIN |
 | ERROR | digital out | kept count outside 438 to 451 (abs(9·count − 4000) over 59), no FOUT edge for 1024 clocks, a saturated count, or the 190 us watchdog |

@@ -7,7 +7,7 @@ The calibration logic in logic/vfc_cal.sv trims the converter's mirror at the 1.
 | Port | Direction | Reset value | Description |
 |---|---|---|---|
 | clk | in | | 40 MHz bench clock |
-| rst_n | in | | asynchronous reset, active low, calibration starts on release |
+| rst_n | in | | reset, active low, asserted asynchronously. Release it 0 to 5 ns after a rising CLK edge, because the logic has no reset synchronizer. Calibration starts on release. |
 | fout | in | | converter output, through a two-flop synchronizer |
 | range_pin | in | | the RANGE pin, sampled on the first clock after release |
 | range_tap | out | 0 | divider tap switch, 1 selects a = 0.5 |
